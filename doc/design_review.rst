@@ -1,0 +1,207 @@
+Design review of the plan
+=========================
+
+The architecture plan went through one design review before any design work
+started, and its cases were worked with numbers from hand calculation, small
+models of the coupled tank and short operating-point runs on the kit models.
+The table below keeps each finding with the case that failed, the change made
+to the plan and the part of the project that carries it. In Release 1 only
+finding 8 is covered by something that exists, so every other row names the
+part that will carry it and is marked as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - \#
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The halved tail resistor did not break the power limit.
+     - high
+     - With 3.5 mW in the core and 5.4 mW in the buffer at tt, halving the
+       tail resistor raised the core current only 1.4 to 1.75 times, because
+       little voltage was left across the resistor. The fault copy drew 10.4
+       to 12.2 mW at ff against the 12 mW limit, so it was caught by 0.2 mW
+       at best, or not at all.
+     - Power is moved into the core (about 5.5 mW core, 3.4 mW buffer and
+       bias at tt). The pair is wide with a small overdrive, at least 0.3 V
+       is kept across the tail resistor, and the VB branch has its own
+       resistor.
+     - Not built yet. The tail_resistor_halved fault at every corner, with
+       its catch margin in the datasheet, and the sizing study's run of every
+       fault before the budgets are frozen (Release 2).
+   * - 2
+     - One code with Cp units scaled by Cp/Cs does not hold f2 at 3 f1.
+     - high
+     - The primary carries fixed capacitance that the secondary does not
+       (Miller Cgd, junctions, buffer input, interwinding). With 110 fF fixed
+       on the primary and 60 fF on the secondary, f2/f1 was 2.87 at 2.12 GHz
+       and 2.82 at ff, and the drain H3/H1 fell from 29% to about 18%.
+     - The sizing code models the fixed and bridging capacitances, picks the
+       unit ratio and a padding MIM on the lighter side, and holds f2/f1
+       within 3% of 3 at every code.
+     - Not built yet. The sizing code's test of f2/f1 at every code of the
+       model, and h3h1_pct at both edge codes in the lo_sky130 sign-off at
+       every corner (Release 2).
+   * - 3
+     - A single marker on a centre-tapped winding shorts two terminals.
+     - high
+     - Wherever one res_generic_m5 marker sits on P1-CT-P2, two of the three
+       terminals stay joined by met5. The transformer cell then extracts six
+       labels on four nets and cannot match its schematic, and a drain
+       swapped with a centre tap at lo_top would pass LVS.
+     - One marker at the outer end of each half-winding, so the winding
+       extracts as P1-R-CT-R-P2. The model has one res_generic_m5 element
+       per half-winding.
+     - Not built yet. The transformer primitive and its LVS with all six
+       terminals (Release 1), and LVS of lo_top (Release 2).
+   * - 4
+     - A wildcard pending row hides a regression.
+     - high
+     - With lo_sky130:* still listed, a power row that was met and later
+       missed at ff falls under the wildcard. The verdict stays OPEN with
+       exit 0 and CI passes. A fault that stops catching is hidden the same
+       way.
+     - Every NAME:* row is narrowed to the failing items at the first run of
+       its configuration. A row out of reach gets its record in the locked
+       limits, because the project cannot change a locked row.
+     - Not built yet. The first sign-off run of each configuration in CI
+       (prim_sky130 in Release 1, lo_sky130 in Release 2), with the narrowed
+       list in the closing note of its issue.
+   * - 5
+     - The CI time budget was about half of what the benches cost.
+     - high
+     - Each fault reruns its row at three corners with the two-code bench
+       (18 runs, not 3). Phase noise at -105 dBc/Hz needs about 1.1 us of
+       trnoise transient (14 minutes), and every deck takes about 10 s to
+       start. A bank of repeated unit cells puts 124 switches into every run,
+       at about 0.24 s per device instance per 80 ns.
+     - One switch per bank bit and side. Mismatch runs a short two-code
+       bench from a large kick. Phase noise uses trnoise scaled up by a known
+       factor over a few hundred nanoseconds, checked once against an
+       unscaled run. Six runs are budgeted per fault, and the first lo_core
+       layout is timed before any bench is added.
+     - Not built yet. The bank unit with one switch per side (Release 1),
+       and a timed CI run on two pinned cores reported in the closing note
+       of each Release 2 issue.
+   * - 6
+     - A non-starting or mode-locked oscillator passed the start-up and kick
+       rows.
+     - medium
+     - Where the loop gain is below 1, the 100 uV kick rings down. Its final
+       amplitude is the smallest of the run, the envelope sits above 90% of
+       it from the start, and startup_ns reads about 0. The decaying ring is
+       near 1.9 GHz, so the kick row passed too, and the kick bench never ran
+       the edge codes.
+     - measure.py prints nothing unless the final amplitude exceeds 100 mV
+       and 1000 times the kick and is flat within 2% over 20 periods. It
+       prints no frequency when the strongest gate line lies above 3 GHz.
+       Kicks run at both edge codes.
+     - Not built yet. The unit tests of measure.py on a decaying ring, a
+       ring still growing at the end and an upper-mode waveform, each of
+       which must be refused, and the kick bench at both edge codes
+       (Release 2).
+   * - 7
+     - The DC-coupled buffer had no headroom.
+     - medium
+     - With its gates at the 0.855 V drain level at ss, the buffer's tail
+       node sat between -0.06 and 0.2 V for any reasonable pair width. The
+       mirror was in triode and the current followed vcore instead of ibias.
+     - The buffer is AC-coupled through MIM capacitors, and its gates are
+       biased near 1.05 V from the 1.8 V domain.
+     - Not built yet. The tran bench at ss, and an operating-point check of
+       the buffer tail in the sizing study (Release 2).
+   * - 8
+     - The ring-closure rule failed every correct ring.
+     - medium
+     - Contacts are separate squares and never form a closed loop. A rule
+       that asked diffusion, contacts and metal each to be one loop failed a
+       correct ring, and the fault entry could not pass on a clean copy.
+     - Tap, li1 and met1 must each merge to one polygon with one hole that
+       encloses the content. Contacts are checked as rows spanning each
+       side, with no gap over two pitches.
+     - Covered now by the geometry check's unit tests, which include a
+       segment deleted in one layer only, and by the ring_segment_deleted
+       fault of prim_sky130, which must make the geometry check fail.
+   * - 9
+     - The model understated loss at 3 f0, and sign-off could not see a
+       wrong km.
+     - medium
+     - The skin depth is 2.15 um at 1.9 GHz and 1.24 um at 5.7 GHz against
+       1.26 um of met5, so Rac/Rdc is about 1.32 and 1.59, and one resistor
+       understates the loss at 3 f0 by 17%. A km error of 0.01 moves f2/f1
+       by 1.2%, and sign-off simulates whatever km the model states.
+     - An R-L ladder per half-winding, fitted at f0 and 3 f0 with current
+       crowding. km is the partial-inductance estimate, stated as an
+       assumption, and the sizing study shows that the rows hold for km
+       within 0.03 of it.
+     - Not built yet. The transformer model's tests against a hand
+       calculation at one point (Release 1), and the km sensitivity run of
+       the sizing study (Release 2).
+   * - 10
+     - The open-loop bench could not break the loop at the gates.
+     - medium
+     - In the flat extraction of lo_core the gates, their wiring and the Cs
+       bank are one net. A break at the gates leaves the bank on the driven
+       side and moves the lower resonance up by about 1.7 times.
+     - Tian's injection at the bench wires between the transformer model
+       and lo_core's gate ports, which keeps the loading on both sides.
+     - Not built yet. The loop bench at every corner, and the check in make
+       characterise that the .ac peak lies within 2% of the transient
+       frequency (Release 2).
+   * - 11
+     - The tank Q was well below the planning probe's 8.
+     - medium
+     - Met5 windings of the needed size give a secondary Q of 6.9 to 10.7 at
+       1.9 GHz from DC resistance alone, and the winding resistance rises
+       1.385 times at ss. The tank Q falls to 5.2 at f0 and 4.3 at 3 f0 at
+       ss, about 0.65 of the probe's swing. A bank Q of 15 at 2 GHz is near
+       6 at 5 GHz.
+     - The core is sized at ss with every bank unit on. A stretch row
+       records the bank unit's Q at 6 GHz.
+     - Not built yet. The bank_q_6g row of the primitives (Release 1), and
+       the tran bench at ss (Release 2).
+   * - 12
+     - The stress figure leaves out gate-source voltage and the bank
+       switches.
+     - high
+     - With VB = 1.1 V and 0.43 V of drain amplitude per side, the gates swing
+       2.9 times as far (1.25 V). At the gate peak the gate is at 2.35 V, the
+       drain at 0.47 V and the source near 0.3 V. Gate-drain is 1.88 V and
+       stays under 1.98 V, but gate-source is 2.05 V and breaks it. The off
+       switches of the Cs bank are not measured at all. With the required
+       capacitance ratio of 3, at least two thirds of the gate swing (0.83 V)
+       reaches the switch drain, which peaks at 2.63 V if its bias path holds
+       it at 1.8 V.
+     - vmax_v is the largest of \|vgs\|, \|vgd\| and \|vds\| over the core
+       pair and every bank switch, at both end codes. The limit stays.
+     - Not built yet. The tran bench (Release 2) will compute vmax_v that
+       way against the 1.98 V limit of row stress in the locked specification.
+       The bank unit's bias path (Release 1) must hold the off switch's
+       drain between 0.83 and 1.15 V.
+
+Second review
+-------------
+
+A second review of the plan worked its cases by reading the plan and the
+specification, and nothing was simulated. Case 1 holds for the plan as
+written, because the architecture plan (section Benches and figures) defines
+vmax_v as gate-drain or drain-source voltage on the core pair only. It is
+entered as row 12 with the rule that the tran bench's vmax_v will follow.
+
+The largest voltage on the pair is gate-source, not gate-drain. At the gate
+peak the conducting device's source sits below its drain, so the voltage that
+the plan leaves out is the larger one.
+
+The bias window for the off switch follows from the 0.83 V swing at its
+drain. Held at 1.8 V the drain peaks at 2.63 V. Held at ground it swings to
+-0.83 V, which forward-biases the drain junction and, with the gate at 0 V,
+turns the switch on in reverse because 0.83 V is above the 0.6 V threshold.
+Between 0.83 and 1.15 V the drain stays between ground and 1.98 V, and the
+0.9 V core supply lies inside that window. A bank ratio above 3 brings more of
+the gate swing to the drain and narrows the window, which the new vmax_v will
+show at both end codes.

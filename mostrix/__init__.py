@@ -1,0 +1,1 @@
+"""RF and analog layout primitives for SKY130."""

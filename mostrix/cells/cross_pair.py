@@ -1,0 +1,203 @@
+"""Common-centroid NMOS pair for the oscillator core, in its own p-tap ring.
+
+Each row is one continuous diffusion with a dummy finger at both ends. The active fingers
+come in units of two (source, drain, source), and the units of row 1 run A B B A; row 2
+is row 1 mirrored about the x axis with A and B exchanged. Because the whole cell, wiring
+included, maps onto itself under that mirror with d1/d2 and g1/g2 exchanged, both devices
+see the same wires. The gates stay separate ports (g1, g2) so that the transformer
+secondary can drive them; the cross connection is made by the winding polarity.
+"""
+
+import klayout.db as db
+
+from mostrix import magic
+from mostrix.cells import guard_ring
+from mostrix.layout import Canvas, LayoutError, read_cell
+
+SIGNED_OFF = {"w": 5.0, "l": 0.15, "fingers": 8, "rows": 2}
+
+PORTS = ("d1", "d2", "g1", "g2", "s", "b")
+
+GATE_BUS = 0.4
+SD_BUS = 0.64
+BUS_SPACE = 0.3
+CONNECTOR = {"s": 0.8, "d1": 0.8, "d2": 0.8, "g1": 0.6, "g2": 0.6}
+CONNECTOR_SPACE = 0.4
+RING_CLEARANCE = 0.6
+RING_WIDTH = 0.42
+
+
+def unit_pattern(units):
+    return ["A" if index % 4 in (0, 3) else "B" for index in range(units)]
+
+
+def check(kit, w, l, fingers, rows):
+    limits = kit.mos_limits[kit.devices["nfet"]]
+    for name, value in (("w", w), ("l", l)):
+        if not kit.on_grid(value):
+            raise LayoutError(f"cross_pair {name} = {value} um is off the {kit.grid} um grid")
+    if not limits["l_min"] <= l <= limits["l_max"]:
+        raise LayoutError(f"cross_pair l = {l} um is outside {limits['l_min']} to {limits['l_max']} um")
+    if not limits["w_min"] <= w <= limits["w_max"]:
+        raise LayoutError(f"cross_pair w = {w} um is outside {limits['w_min']} to {limits['w_max']} um")
+    # three source and drain buses with their vias must fit over the finger
+    least = 3 * (2 * kit.cuts["via1"]["above"] + 2 * kit.cuts["via1"]["size"] + kit.cuts["via1"]["space"]) / 2
+    least = max(least, 3 * (0.34 + 0.2))
+    if w < least - 1e-9:
+        raise LayoutError(f"cross_pair w = {w} um is under {least:.2f} um, the least that holds the three source and drain buses")
+    if rows != 2:
+        raise LayoutError(f"cross_pair is drawn in 2 rows (one mirrored pair of rows), not {rows}")
+    if not isinstance(fingers, int) or fingers < 4 or fingers % 4:
+        raise LayoutError(f"cross_pair fingers = {fingers} must be a multiple of 4, so that each row holds whole two-finger units of both devices")
+
+
+def _row_features(kit, row):
+    """Finger x positions, strip x positions and the gate pads of the generated row device."""
+    layout = row.layout()
+    poly = [shape.bbox() for shape in row.shapes(layout.layer(*kit.layer("poly"))).each()]
+    met1 = [shape.bbox() for shape in row.shapes(layout.layer(*kit.layer("met1"))).each()]
+    diff = row.bbox_per_layer(layout.layer(*kit.layer("diff")))
+    dbu = layout.dbu
+    strips = sorted(box for box in met1 if box.bottom < 0 < box.top)
+    pads = [box for box in met1 if not box.bottom < 0 < box.top]
+    fingers = sorted({(box.left + box.right) // 2 for box in poly if box.bottom < diff.bottom and box.top > diff.top})
+    if len(strips) != len(fingers) + 1 or len(pads) != len(fingers):
+        raise LayoutError(f"the generated row has {len(fingers)} fingers, {len(strips)} strips and {len(pads)} gate pads")
+    features = {"fingers": [], "strips": [(b.center().x * dbu, b.left * dbu, b.right * dbu) for b in strips]}
+    for x in fingers:
+        pad = min(pads, key=lambda box: abs(box.center().x - x))
+        features["fingers"].append({"x": x * dbu, "pad": (pad.left * dbu, pad.bottom * dbu, pad.right * dbu, pad.top * dbu)})
+    features["diff_top"] = diff.top * dbu
+    features["half_width"] = row.bbox().right * dbu
+    return features
+
+
+def draw(kit, layout, name, w, l, fingers, rows, run_dir):
+    check(kit, w, l, fingers, rows)
+    units = fingers * 2 // rows // 2
+    row_fingers = 2 * units + 2
+    params = {"w": w, "l": l, "nf": row_fingers, "guard": 0, "topc": 1, "botc": 1, "full_metal": 1}
+    gds = magic.generate(kit, {f"{name}_dev": (kit.devices["nfet"], params)}, run_dir)
+    row = read_cell(layout, gds[f"{name}_dev"], f"{name}_dev", f"{name}_row", centre_on=layout.layer(*kit.layer("diff")))
+    feat = _row_features(kit, row)
+
+    top = layout.create_cell(name)
+    canvas = Canvas(kit, layout, top)
+    pad_far = max(f["pad"][3] for f in feat["fingers"])
+
+    # row centres, so that the middle channel holds four gate buses
+    gap = BUS_SPACE
+    channel = 4 * GATE_BUS + 3 * gap + 2 * gap
+    centre = kit.snap(pad_far + channel / 2)
+    pattern = unit_pattern(units)
+    swap = {"A": "B", "B": "A"}
+    gate_net = {"A": "g1", "B": "g2"}
+    drain_net = {"A": "d1", "B": "d2"}
+    rows_drawn = [(centre, 1, pattern), (-centre, -1, [swap[p] for p in pattern])]
+
+    # connector x positions, inner to outer; the right side swaps each pair, so that
+    # d1 and d2 (g1 and g2) each have one inner and one outer connector
+    left_edge = -feat["half_width"] - RING_CLEARANCE
+    order = ("s", "d1", "d2", "g1", "g2")
+    mirrored = {"s": "s", "d1": "d2", "d2": "d1", "g1": "g2", "g2": "g1"}
+    slots = []
+    x = left_edge
+    for net in order:
+        slots.append((kit.snap(x - CONNECTOR[net]), kit.snap(x)))
+        x -= CONNECTOR[net] + CONNECTOR_SPACE
+    outer_x = x + CONNECTOR_SPACE
+    connectors = {}
+    for net, (x0, x1) in zip(order, slots):
+        connectors.setdefault(net, []).append((x0, x1))
+        connectors.setdefault(mirrored[net], []).append((-x1, -x0))
+    buses = {net: [] for net in connectors}
+
+    for y0, sign, devices in rows_drawn:
+        canvas.place(row, 0.0, y0, mirror=sign < 0)
+        near_dev = devices[0]
+
+        def gy(local):
+            return y0 + sign * local
+
+        # gate buses, outer channel and this row's half of the middle channel
+        outer_near = pad_far + gap + GATE_BUS / 2
+        outer_far = outer_near + GATE_BUS + gap
+        inner_near = -(pad_far + gap + GATE_BUS / 2)
+        inner_far = inner_near - GATE_BUS - gap
+        bus_y = {
+            ("outer", True): outer_near, ("outer", False): outer_far,
+            ("inner", True): inner_near, ("inner", False): inner_far,
+        }
+        for (side, near), local in bus_y.items():
+            device = near_dev if near else swap[near_dev]
+            buses[gate_net[device]].append((gy(local), GATE_BUS))
+
+        # source and drain buses over the fingers
+        pitch = w / 3
+        sd_local = {"near": pitch, "s": 0.0, "far": -pitch}
+        buses[drain_net[near_dev]].append((gy(sd_local["near"]), SD_BUS))
+        buses["s"].append((gy(0.0), SD_BUS))
+        buses[drain_net[swap[near_dev]]].append((gy(sd_local["far"]), SD_BUS))
+
+        # gate stubs from each pad to its bus
+        for index, finger in enumerate(feat["fingers"]):
+            px0, py0, px1, py1 = finger["pad"]
+            cx = (px0 + px1) / 2
+            outer = py0 > 0
+            if index in (0, row_fingers - 1):
+                # dummy: gate joined to its outer strip, so gate, source and drain are all s
+                strip = feat["strips"][0 if index == 0 else -1]
+                edge = -feat["diff_top"] if py0 < 0 else feat["diff_top"]
+                canvas.rect("met1", strip[1], gy(edge), strip[2], gy(py0 if py0 < 0 else py1))
+                continue
+            unit = (index - 1) // 2
+            device = devices[unit]
+            near = device == near_dev
+            local = bus_y[("outer" if outer else "inner", near)]
+            half_via = kit.cuts["via1"]["size"] / 2 + kit.cuts["via1"]["above"]
+            stub_end = local + half_via if outer else local - half_via
+            start = py0 if outer else py1
+            canvas.rect("met1", cx - 0.16, gy(start), cx + 0.16, gy(stub_end))
+            canvas.via("met1", "met2", cx - 0.16, gy(local - GATE_BUS / 2), cx + 0.16, gy(local + GATE_BUS / 2))
+
+        # vias from each strip to its bus
+        for index, (sx, _, _) in enumerate(feat["strips"]):
+            if index % 2 == 1 or index in (0, row_fingers):
+                local = sd_local["s"]
+            else:
+                unit = (index - 2) // 2
+                local = sd_local["near"] if devices[unit] == near_dev else sd_local["far"]
+            ya, yb = gy(local - SD_BUS / 2), gy(local + SD_BUS / 2)
+            canvas.rect("met1", sx - 0.16, ya, sx + 0.16, yb)
+            canvas.via("met1", "met2", sx - 0.16, ya, sx + 0.16, yb)
+
+    # every bus runs the full width, so that d1 and d2 (g1 and g2) see equal lengths
+    for net, entries in buses.items():
+        for yc, width in entries:
+            ya, yb = yc - width / 2, yc + width / 2
+            canvas.rect("met2", outer_x, ya, -outer_x, yb)
+            for cx0, cx1 in connectors[net]:
+                canvas.via("met2", "met3", cx0, ya, cx1, yb)
+        low = min(yc - width / 2 for yc, width in entries)
+        high = max(yc + width / 2 for yc, width in entries)
+        for cx0, cx1 in connectors[net]:
+            canvas.rect("met3", cx0, low, cx1, high)
+        cx0, cx1 = connectors[net][0]
+        canvas.pin("met3", net, cx0, (low + high) / 2 - 0.3, cx1, (low + high) / 2 + 0.3)
+
+    # ring around everything
+    content = top.dbbox()
+    inner = (
+        kit.snap(outer_x - RING_CLEARANCE), kit.snap(content.bottom - RING_CLEARANCE),
+        kit.snap(-outer_x + RING_CLEARANCE), kit.snap(content.top + RING_CLEARANCE),
+    )
+    ring = guard_ring.draw(kit, layout, f"{name}_ring", inner, RING_WIDTH, "p")
+    canvas.place(ring)
+    canvas.pin("met1", "b", inner[0], inner[1] - RING_WIDTH, inner[2], inner[1])
+    return top
+
+
+def build(kit, layout, run_dir, name="cross_pair", **sizes):
+    values = dict(SIGNED_OFF)
+    values.update(sizes)
+    return draw(kit, layout, name, values["w"], values["l"], values["fingers"], values["rows"], run_dir)

@@ -1,0 +1,106 @@
+"""Closed tap ring with licon and mcon rows, li1 and met1, around any box."""
+
+import klayout.db as db
+
+from mostrix.layout import Canvas, LayoutError
+
+SIGNED_OFF = {"inner": (0.0, 0.0, 6.0, 6.0), "width": 0.42, "kind": "p"}
+
+SIDES = ("bottom", "top", "left", "right")
+
+
+def check(kit, inner, width, kind, well):
+    x0, y0, x1, y1 = inner
+    rule = kit.rules
+    if kind not in ("p", "n"):
+        raise LayoutError(f"guard ring kind must be 'p' or 'n', not {kind!r}")
+    if well not in ("ring", "full"):
+        raise LayoutError(f"n-well must be 'ring' or 'full', not {well!r}")
+    smallest = rule["licon_size"] + 2 * rule["tap_encl_licon"]
+    if width < smallest - 1e-9:
+        raise LayoutError(f"guard ring width {width} um is under {smallest:.3f} um, the least that holds a contact row")
+    if x1 - x0 < rule["diff_space"] or y1 - y0 < rule["diff_space"]:
+        raise LayoutError(f"guard ring hole {x1 - x0:.3f} x {y1 - y0:.3f} um is under the {rule['diff_space']} um tap spacing")
+    for value in (x0, y0, x1, y1, width):
+        if not kit.on_grid(value):
+            raise LayoutError(f"guard ring coordinate {value} is off the {kit.grid} um grid")
+
+
+def side_boxes(inner, width):
+    x0, y0, x1, y1 = inner
+    return {
+        "bottom": (x0 - width, y0 - width, x1 + width, y0),
+        "top": (x0 - width, y1, x1 + width, y1 + width),
+        "left": (x0 - width, y0, x0, y1),
+        "right": (x1, y0, x1 + width, y1),
+    }
+
+
+def _contact_row(canvas, side, box, width):
+    kit = canvas.kit
+    size = kit.cuts["licon"]["size"]
+    pitch = size + max(kit.cuts["licon"]["space"], kit.cuts["mcon"]["space"])
+    end = kit.rules["tap_encl_licon"]
+    x0, y0, x1, y1 = box
+    if side in ("bottom", "top"):
+        start, stop, across = x0 + end, x1 - end, (y0 + y1) / 2
+    else:
+        # keep clear of the corner contacts of the bottom and top rows
+        start, stop, across = y0 - width / 2 + size / 2 + pitch - size / 2, y1 + width / 2 - size / 2 - pitch + size / 2, (x0 + x1) / 2
+    count = int((stop - start - size) / pitch + 1e-9) + 1
+    if count < 1:
+        return
+    offset = kit.snap(start + (stop - start - size - (count - 1) * pitch) / 2)
+    for index in range(count):
+        along = offset + index * pitch
+        for cut in ("licon", "mcon"):
+            if side in ("bottom", "top"):
+                canvas.rect(cut, along, across - size / 2, along + size, across + size / 2)
+            else:
+                canvas.rect(cut, across - size / 2, along, across + size / 2, along + size)
+
+
+def draw(kit, layout, name, inner, width=0.42, kind="p", well="ring"):
+    """A cell NAME holding the ring whose tap leaves the box INNER (x0, y0, x1, y1) open."""
+    inner = tuple(kit.snap(value) for value in inner)
+    width = kit.snap(width)
+    check(kit, inner, width, kind, well)
+    cell = layout.create_cell(name)
+    canvas = Canvas(kit, layout, cell)
+    implant = "psdm" if kind == "p" else "nsdm"
+    grow = kit.rules["implant_encl_diff"]
+    x0, y0, x1, y1 = inner
+
+    boxes = side_boxes(inner, width)
+    for side in SIDES:
+        bx0, by0, bx1, by1 = boxes[side]
+        for layer in ("tap", "li1", "met1"):
+            canvas.rect(layer, bx0, by0, bx1, by1)
+        canvas.rect(implant, bx0 - grow, by0 - grow, bx1 + grow, by1 + grow)
+        _contact_row(canvas, side, boxes[side], width)
+
+    if kind == "n":
+        margin = max(kit.rules["nwell_encl_ntap"], (kit.rules["nwell_width"] - width) / 2)
+        margin = kit.snap(margin + kit.grid)
+        if well == "full":
+            canvas.rect("nwell", x0 - width - margin, y0 - width - margin, x1 + width + margin, y1 + width + margin)
+        else:
+            outer = db.DBox(x0 - width - margin, y0 - width - margin, x1 + width + margin, y1 + width + margin)
+            hole = db.DBox(x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+            region = db.Region(outer.to_itype(layout.dbu)) - db.Region(hole.to_itype(layout.dbu))
+            cell.shapes(canvas.index("nwell")).insert(region)
+    return cell
+
+
+def build(kit, layout, name="guard_ring", inner=None, width=None, kind=None):
+    """The signed-off ring on its own, a p-tap ring around an empty area labelled as port b."""
+    inner = inner or SIGNED_OFF["inner"]
+    width = width or SIGNED_OFF["width"]
+    kind = kind or SIGNED_OFF["kind"]
+    top = layout.create_cell(name)
+    ring = draw(kit, layout, f"{name}_ring", inner, width, kind)
+    canvas = Canvas(kit, layout, top)
+    canvas.place(ring)
+    x0, y0, x1, y1 = inner
+    canvas.pin("met1", "b", x0 - width, y0 - width, x1 + width, y0)
+    return top

@@ -1,0 +1,163 @@
+"""SKY130 description for the mostrix generators.
+
+Rule names follow the SkyWater SKY130 design rule manual (periodic rules). Values are in um.
+"""
+
+import re
+from pathlib import Path
+
+NAME = "sky130"
+
+GRID = 0.005
+
+# GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "li1": (67, 20),
+    "li1_label": (67, 5),
+    "li1_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5_label": (72, 5),
+    "met5_pin": (72, 16),
+    "met5_res": (72, 13),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+
+# wiring layers from the bottom, with the cut that lands on each from below
+METALS = ["li1", "met1", "met2", "met3", "met4", "met5"]
+CUT_BELOW = {"li1": "licon", "met1": "mcon", "met2": "via1", "met3": "via2", "met4": "via3", "met5": "via4"}
+
+RULES = {
+    # diffusion and tap
+    "diff_width": 0.15,             # difftap.1
+    "diff_space": 0.27,             # difftap.3
+    "nwell_encl_ntap": 0.18,        # difftap.10
+    "nwell_width": 0.84,            # nwell.1
+    "nwell_space": 1.27,            # nwell.2a
+    "ndiff_nwell_space": 0.34,      # difftap.9
+    "implant_width": 0.38,          # nsd.1, psd.1
+    "implant_encl_diff": 0.125,     # nsd.5a, psd.5a
+    # poly
+    "poly_width": 0.15,             # poly.1a
+    "poly_space": 0.21,             # poly.2
+    "poly_diff_space": 0.075,       # poly.4
+    "npc_encl_licon": 0.1,          # licon.15
+    # local interconnect and its contacts
+    "licon_size": 0.17,             # licon.1
+    "licon_space": 0.17,            # licon.2
+    "tap_encl_licon": 0.12,         # licon.7
+    "li_width": 0.17,               # li.1
+    "li_space": 0.17,               # li.3
+    "li_encl_licon": 0.08,          # li.5
+    "mcon_size": 0.17,              # ct.1
+    "mcon_space": 0.19,             # ct.2
+    # metals and vias
+    "met1_width": 0.14,             # m1.1
+    "met1_space": 0.14,             # m1.2
+    "met1_encl_mcon": 0.06,         # m1.5
+    "met1_area": 0.083,             # m1.6
+    "via1_size": 0.15,              # via.1a
+    "via1_space": 0.17,             # via.2
+    "met1_encl_via1": 0.085,        # via.5a
+    "met2_width": 0.14,             # m2.1
+    "met2_space": 0.14,             # m2.2
+    "met2_encl_via1": 0.085,        # m2.5
+    "met2_area": 0.0676,            # m2.6
+    "via2_size": 0.2,               # via2.1a
+    "via2_space": 0.2,              # via2.2
+    "met2_encl_via2": 0.085,        # via2.5
+    "met3_width": 0.3,              # m3.1
+    "met3_space": 0.3,              # m3.2
+    "met3_encl_via2": 0.065,        # m3.4
+    "met3_area": 0.24,              # m3.6
+}
+
+# cut size, cut spacing and enclosures by the layers below and above
+CUTS = {
+    "licon": {"size": 0.17, "space": 0.17},
+    "mcon": {"size": 0.17, "space": 0.19, "below": 0.0, "above": 0.06},
+    "via1": {"size": 0.15, "space": 0.17, "below": 0.085, "above": 0.085},
+    "via2": {"size": 0.2, "space": 0.2, "below": 0.085, "above": 0.065},
+    "via3": {"size": 0.2, "space": 0.2, "below": 0.09, "above": 0.065},
+    "via4": {"size": 0.8, "space": 0.8, "below": 0.19, "above": 0.31},
+}
+
+DEVICES = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "res_high": "sky130_fd_pr__res_high_po",
+    "res_xhigh": "sky130_fd_pr__res_xhigh_po",
+    "res_m5": "sky130_fd_pr__res_generic_m5",
+}
+
+# drawn limits of the thin-oxide transistors that the Magic generator takes
+MOS_LIMITS = {
+    "sky130_fd_pr__nfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
+    "sky130_fd_pr__pfet_01v8": {"w_min": 0.42, "w_max": 100.0, "l_min": 0.15, "l_max": 100.0},
+}
+
+
+class Kit:
+    name = NAME
+    grid = GRID
+    layers = LAYERS
+    rules = RULES
+    cuts = CUTS
+    devices = DEVICES
+    metals = METALS
+    cut_below = CUT_BELOW
+    mos_limits = MOS_LIMITS
+    magic_namespace = "sky130"
+
+    def __init__(self, root):
+        self.root = Path(root)
+        self.magicrc = self.root / "libs.tech/magic/sky130A.magicrc"
+        self.xschemrc = self.root / "libs.tech/xschem/xschemrc"
+        self.models = self.root / "libs.tech/combined/sky130.lib.spice"
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KeyError(f"{self.name} has no layer called {name!r}") from None
+
+    def snap(self, value):
+        return round(round(value / self.grid) * self.grid, 6)
+
+    def on_grid(self, value):
+        return abs(value / self.grid - round(value / self.grid)) < 1e-6
+
+    def sheet_resistance(self, param):
+        """A sheet resistance parameter (such as 'rsh_m5') read from the kit's model files."""
+        pattern = re.compile(rf"\b{re.escape(param)}\s*=\s*([-+0-9.eE]+)")
+        for path in sorted((self.root / "libs.tech/combined").rglob("*.spice")):
+            match = pattern.search(path.read_text(errors="replace"))
+            if match:
+                return float(match.group(1))
+        raise KeyError(f"{param} is not defined in the {self.name} model files")

@@ -1,0 +1,619 @@
+"""Tests of mostrix.geometry on small layouts drawn here with klayout.db (layers from the kit)."""
+
+import os
+import random
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from mostrix.geometry import GeometryError, check_centroid, check_ring, main
+from mostrix.kits import get_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return get_kit("sky130")
+
+
+class Drawing:
+    """A layout being drawn, in um, with layers named as the kit names them."""
+
+    CHAIN = ["licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
+    PAD = {"poly": 0.33, "li1": 0.33, "met1": 0.33, "met2": 0.4, "met3": 0.4, "met4": 1.5, "met5": 1.5}
+
+    def __init__(self, kit):
+        self.kit = kit
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+
+    def cell(self, name):
+        return self.layout.cell(name) or self.layout.create_cell(name)
+
+    def shapes(self, cell, name):
+        return cell.shapes(self.layout.layer(*self.kit.layer(name)))
+
+    def box(self, cell, name, x1, y1, x2, y2):
+        self.shapes(cell, name).insert(db.DBox(x1, y1, x2, y2))
+
+    def square(self, cell, name, x, y, size):
+        self.box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def cut(self, cell, name, x, y):
+        size = self.kit.cuts[name]["size"]
+        self.square(cell, name, x, y, size)
+
+    def label(self, cell, metal, text, x, y):
+        self.shapes(cell, f"{metal}_label").insert(db.DText(text, x, y))
+
+    def stack(self, cell, x, y, lower, upper, skip=()):
+        """Cuts and pads at (x, y) from the layer lower up to the layer upper (both have pads)."""
+        start = 0 if lower == "poly" else self.CHAIN.index(lower) + 1
+        for name in self.CHAIN[start : self.CHAIN.index(upper) + 1]:
+            if name in skip:
+                continue
+            if name in self.PAD:
+                self.square(cell, name, x, y, self.PAD[name])
+            else:
+                self.cut(cell, name, x, y)
+        if lower == "poly":
+            self.square(cell, "poly", x, y, self.PAD["poly"])
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return str(path)
+
+
+# ---------------------------------------------------------------------------------------------
+# a two-row array: fingers A on nets[0], B on nets[1], a dummy on "b" at each row end
+
+PITCH = 1.2
+BUS_LEVELS = {"A": 0, "B": 1, "D": 2}
+
+
+def bus_y(row, level):
+    return -0.85 - 0.8 * level if row == 0 else 3.85 + 0.8 * level
+
+
+def draw_finger(d, cell, x, y0, yc, row):
+    """A poly finger across the row at y0 with a contact to the met1 bus at yc."""
+    if row == 0:
+        d.box(cell, "poly", x - 0.075, yc, x + 0.075, y0 + 1.2)
+    else:
+        d.box(cell, "poly", x - 0.075, y0 - 0.2, x + 0.075, yc)
+    d.stack(cell, x, yc, "poly", "li1")
+    d.cut(cell, "mcon", x, yc)
+
+
+def draw_array(
+    d,
+    cell,
+    patterns=("ABBA", "BAAB"),
+    shift=None,
+    nets=("g1", "g2"),
+    label_metal="met1",
+    skip=(),
+    hier=False,
+    short=False,
+):
+    """shift maps (row, index in the pattern) to a displacement in x of that finger (um).
+
+    With hier the fingers are instances of their own cells inside a cell "core", which the top
+    cell places rotated and mirrored; the g1 label is in the top cell, the g2 label in "core".
+    """
+    shift = shift or {}
+    top = d.cell(cell)
+    core = d.cell(f"{cell}_core") if hier else top
+    to_top = db.DCplxTrans(1.0, 90.0, True, 10.0, -4.0) if hier else db.DCplxTrans()
+    if hier:
+        top.insert(db.DCellInstArray(core.cell_index(), to_top))
+    n = len(patterns[0]) + 2
+    xmax = (n - 1) * PITCH
+    for row, pattern in enumerate(patterns):
+        y0 = 0.0 if row == 0 else 2.0
+        d.box(core, "diff", -0.5, y0, xmax + 0.5, y0 + 1.0)
+        d.box(core, "nsdm", -0.625, y0 - 0.125, xmax + 0.625, y0 + 1.125)
+        for level in BUS_LEVELS.values():
+            yc = bus_y(row, level)
+            d.box(core, "met1", -2.0, yc - 0.15, xmax + 2.0, yc + 0.15)
+        for i, kind in enumerate("D" + pattern + "D"):
+            xc = i * PITCH + (shift.get((row, i - 1), 0.0) if kind != "D" else 0.0)
+            yc = bus_y(row, BUS_LEVELS[kind])
+            if hier:
+                name = f"{cell}_finger_{row}_{kind}"
+                if d.layout.cell(name) is None:
+                    draw_finger(d, d.cell(name), 0.0, y0, yc, row)
+                core.insert(db.DCellInstArray(d.layout.cell(name).cell_index(), db.DTrans(xc, 0.0)))
+            else:
+                draw_finger(d, core, xc, y0, yc, row)
+    # the buses of each gate net in both rows joined on met2
+    for level, x in ((0, -1.6), (1, xmax + 1.6)):
+        y_low, y_high = bus_y(0, level), bus_y(1, level)
+        d.cut(core, "via1", x, y_low)
+        d.cut(core, "via1", x, y_high)
+        d.box(core, "met2", x - 0.15, y_low - 0.15, x + 0.15, y_high + 0.15)
+    if short:
+        d.box(core, "met1", -2.0, bus_y(0, 1), -1.8, bus_y(0, 0))
+    for name, level, x in ((nets[0], 0, -1.0), (nets[1], 1, xmax + 1.0)):
+        yc = bus_y(0, level)
+        if label_metal != "met1":
+            d.stack(core, x, yc, "met1", label_metal, skip=skip)
+        if level == 1 and hier:
+            d.label(core, label_metal, name, x, yc)  # one label down in the hierarchy, one in the top cell
+        else:
+            p = to_top * db.DPoint(x, yc)
+            d.label(top, label_metal, name, p.x, p.y)
+    for row in (0, 1):
+        p = to_top * db.DPoint(-1.0, bus_y(row, 2))
+        d.label(top, "met1", "b", p.x, p.y)
+    return top
+
+
+def write_array(kit, tmp_path, name="array", **options):
+    d = Drawing(kit)
+    draw_array(d, name, **options)
+    return d.write(tmp_path / f"{name}.gds")
+
+
+# ---------------------------------------------------------------------------------------------
+# one row on a shared gate net g, grouped by the diffusion beside each finger
+
+
+def write_drain_row(kit, tmp_path, sd_nets):
+    d = Drawing(kit)
+    cell = d.cell("mirror")
+    n = len(sd_nets)
+    xmax = (n - 1) * PITCH
+    d.box(cell, "diff", -0.4, 0.0, xmax + 0.4, 1.0)
+    ups = [net for net in dict.fromkeys(sd_nets) if net != "s"]
+    levels = {net: 1.65 + 0.8 * k for k, net in enumerate(ups)}
+    levels.update({"s": -0.65, "g": -1.45})
+    for net, yc in levels.items():
+        d.box(cell, "met1", -1.0, yc - 0.15, xmax + 1.0, yc + 0.15)
+        d.label(cell, "met1", net, -0.6, yc)
+    for i, net in enumerate(sd_nets):
+        x, yc = i * PITCH, levels[net]
+        d.cut(cell, "licon", x, 0.5)
+        d.box(cell, "li1", x - 0.165, min(0.335, yc - 0.165), x + 0.165, max(0.665, yc + 0.165))
+        d.cut(cell, "mcon", x, yc)
+    for j in range(n - 1):
+        x, yc = (j + 0.5) * PITCH, levels["g"]
+        d.box(cell, "poly", x - 0.075, yc, x + 0.075, 1.2)
+        d.stack(cell, x, yc, "poly", "li1")
+        d.cut(cell, "mcon", x, yc)
+    return d.write(tmp_path / "mirror.gds")
+
+
+# ---------------------------------------------------------------------------------------------
+# a guard ring in its own cell around one device in the top cell
+
+SIDE = 6.12  # the ring's centre line is a square of this side, in the ring cell from (0, 0)
+HALF = {"tap": 0.205, "psdm": 0.33, "nsdm": 0.33, "li1": 0.165, "met1": 0.145, "nwell": 0.385}
+ROW_LAYERS = {"licon": "tap", "mcon": "li1"}
+
+
+def pitch(kit, contact):
+    return kit.cuts[contact]["size"] + kit.cuts[contact]["space"]
+
+
+def row_centres(kit, contact, change=None):
+    """Centres of one side's contacts from corner 0 to corner SIDE.
+
+    change ("gap", g): after the fourth contact leave an empty stretch of g um, edge to edge.
+    change ("start", s): the first contact's centre sits s um from the corner.
+    """
+    p = pitch(kit, contact)
+    size = kit.cuts[contact]["size"]
+    if change is None:
+        n = int(SIDE / p + 1e-9)
+        return [i * SIDE / n for i in range(n + 1)]
+    what, value = change
+    if what == "gap":
+        centres = [i * p for i in range(4)]
+        centres.append(centres[-1] + size + value)
+    else:
+        centres = [value]
+    while centres[-1] + p <= SIDE - p + 1e-9:
+        centres.append(centres[-1] + p)
+    return centres + [SIDE]
+
+
+def draw_ring(d, cell, kind="p", remove=None, remove_layers=(), rows=None, nwell=True, bar=False):
+    """remove: a box (ring-cell um) taken out of each layer in remove_layers (contacts by centre).
+
+    rows maps (contact, side) to a change of that row, as row_centres takes it.
+    """
+    rows = rows or {}
+    implant = "psdm" if kind == "p" else "nsdm"
+    layers = ["tap", implant, "li1", "met1"] + (["nwell"] if kind == "n" and nwell else [])
+    for name in layers:
+        h = HALF[name]
+        band = db.Region(db.DBox(-h, -h, SIDE + h, SIDE + h).to_itype(d.layout.dbu))
+        band -= db.Region(db.DBox(h, h, SIDE - h, SIDE - h).to_itype(d.layout.dbu))
+        if name in remove_layers:
+            band -= db.Region(remove.to_itype(d.layout.dbu))
+        d.shapes(cell, name).insert(band)
+    for contact in ("licon", "mcon"):
+        for side in ("bottom", "top", "left", "right"):
+            centres = row_centres(d.kit, contact, rows.get((contact, side)))
+            if side in ("left", "right"):
+                centres = [c for c in centres if 1e-9 < c < SIDE - 1e-9]
+            for c in centres:
+                x, y = {"bottom": (c, 0.0), "top": (c, SIDE), "left": (0.0, c), "right": (SIDE, c)}[side]
+                if contact in remove_layers and remove.contains(db.DPoint(x, y)):
+                    continue
+                d.cut(cell, contact, x, y)
+    if bar:
+        d.box(cell, "met1", 0.0, SIDE / 2 - 0.15, SIDE, SIDE / 2 + 0.15)
+
+
+RING_AT = db.DTrans(-SIDE / 2 + 0.3, -SIDE / 2 + 0.1)
+
+
+def write_ring(kit, tmp_path, kind="p", content_at=(0.0, 0.0), places=1, nested=False, **options):
+    """nested: the top cell places a wrapper cell (moved by (1, 2)) that places the ring."""
+    d = Drawing(kit)
+    top = d.cell("guarded")
+    ring = d.cell("guarded_ring")
+    draw_ring(d, ring, kind=kind, **options)
+    holder, at = top, RING_AT
+    if nested:
+        holder = d.cell("guarded_wrapper")
+        top.insert(db.DCellInstArray(holder.cell_index(), db.DTrans(1.0, 2.0)))
+        at = db.DTrans(-1.0, -2.0) * RING_AT
+    for k in range(places):
+        holder.insert(db.DCellInstArray(ring.cell_index(), db.DTrans(0.0, 20.0 * k) * at))
+    x, y = content_at
+    d.box(top, "diff", x - 1.0, y - 0.5, x + 1.0, y + 0.5)
+    d.box(top, "poly", x - 0.075, y - 0.7, x + 0.075, y + 0.7)
+    # a strap from the device to the ring's met1, drawn in the top cell as the dummies' straps are
+    d.box(top, "met1", -0.15, 0.8, 0.15, SIDE / 2 + 0.1 + 0.05)
+    return d.write(tmp_path / "guarded.gds")
+
+
+# ---------------------------------------------------------------------------------------------
+# centroid
+
+
+def test_symmetric_pair_passes(kit, tmp_path):
+    result = check_centroid(write_array(kit, tmp_path), "array", ["g1", "g2"], kit)
+    assert result.ok, result.messages
+    assert result.messages == []
+    groups = result.figures["groups"]
+    assert groups["g1"]["gates"] == 4 and groups["g2"]["gates"] == 4  # the dummies on b are in neither
+    assert result.figures["gates"] == 12
+    assert result.figures["array"]["centroid"] == pytest.approx((3.0, 1.5))
+    for group in groups.values():
+        assert group["offset"] == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+def test_one_finger_moved_fails(kit, tmp_path):
+    path = write_array(kit, tmp_path, shift={(0, 1): 0.5})
+    result = check_centroid(path, "array", ["g1", "g2"], kit)
+    assert not result.ok
+    assert any("group g2" in m and "in x" in m for m in result.messages)
+
+
+@pytest.mark.parametrize("moved, other", [("g1", "g2"), ("g2", "g1")])
+def test_either_group_displaced_fails(kit, tmp_path, moved, other):
+    index = 0 if moved == "g1" else 1  # pattern ABBA: index 0 is an A finger, index 1 a B finger
+    path = write_array(kit, tmp_path, shift={(0, index): 0.3})
+    result = check_centroid(path, "array", ["g1", "g2"], kit)
+    assert not result.ok
+    groups = result.figures["groups"]
+    assert groups[moved]["offset"][0] == pytest.approx(0.3 / 8)
+    assert groups[other]["offset"][0] == pytest.approx(-0.3 / 8)
+    assert any(f"group {moved}:" in m for m in result.messages)
+
+
+def test_groups_apart_in_y_fail(kit, tmp_path):
+    result = check_centroid(write_array(kit, tmp_path, patterns=("AAAA", "BBBB")), "array", ["g1", "g2"], kit)
+    assert not result.ok
+    assert all(m.endswith("in y") for m in result.messages), result.messages
+    assert result.figures["groups"]["g1"]["offset"] == pytest.approx((0.0, -1.0))
+
+
+# moving one of the four fingers of g1 by s moves g1 by s/4 and the array by s/8: offset s/8
+@pytest.mark.parametrize("move, ok", [(0.039, True), (0.040, True), (0.041, False)])
+def test_one_grid_step_is_the_limit(kit, tmp_path, move, ok):
+    path = write_array(kit, tmp_path, shift={(1, 1): move})
+    result = check_centroid(path, "array", ["g1", "g2"], kit)
+    assert result.figures["groups"]["g1"]["offset"][0] == pytest.approx(move / 8)
+    assert result.ok is ok, result.messages
+
+
+def test_drain_grouping(kit, tmp_path):
+    # A between d1 and s, B between s and d2, B, A: ABBA on one shared gate net g
+    path = write_drain_row(kit, tmp_path, ["d1", "s", "d2", "s", "d1"])
+    result = check_centroid(path, "mirror", ["d1", "d2"], kit, terminal="drain")
+    assert result.ok, result.messages
+    assert result.figures["groups"]["d1"]["gates"] == 2
+    assert result.figures["groups"]["d2"]["gates"] == 2
+
+
+def test_drain_grouping_unbalanced_fails(kit, tmp_path):
+    path = write_drain_row(kit, tmp_path, ["d1", "s", "d1", "s", "d2"])
+    result = check_centroid(path, "mirror", ["d1", "d2"], kit, terminal="drain")
+    assert not result.ok
+    assert result.figures["groups"]["d1"]["gates"] == 3
+    assert result.figures["groups"]["d2"]["gates"] == 1
+
+
+def test_gate_grouping_sees_one_net_in_the_mirror(kit, tmp_path):
+    path = write_drain_row(kit, tmp_path, ["d1", "s", "d2", "s", "d1"])
+    result = check_centroid(path, "mirror", ["d1", "d2"], kit, terminal="gate")
+    assert not result.ok
+    assert "net d1 has no gates (no gate poly on it)" in result.messages
+
+
+@pytest.mark.parametrize("metal", ["li1", "met2", "met3", "met4", "met5"])
+def test_labels_through_the_via_stack(kit, tmp_path, metal):
+    # li1 is below the buses: the stack from met1 does not reach it, so that label is left floating
+    if metal == "li1":
+        d = Drawing(kit)
+        draw_array(d, "array")
+        top = d.cell("array")
+        d.label(top, "li1", "g3", 0.0, 1.2)
+        d.square(top, "li1", 0.0, 1.2, 0.33)  # li1 with no licon: a net without gates
+        result = check_centroid(d.write(tmp_path / "a.gds"), "array", ["g1", "g2", "g3"], kit)
+        assert result.messages == ["net g3 has no gates (no gate poly on it)"]
+        return
+    result = check_centroid(write_array(kit, tmp_path, label_metal=metal), "array", ["g1", "g2"], kit)
+    assert result.ok, result.messages
+
+
+@pytest.mark.parametrize("cut", ["via1", "via2", "via3", "via4"])
+def test_a_missing_via_leaves_the_label_off_the_gates(kit, tmp_path, cut):
+    path = write_array(kit, tmp_path, label_metal="met5", skip=(cut,))
+    result = check_centroid(path, "array", ["g1", "g2"], kit)
+    assert not result.ok
+    assert "net g1 has no gates (no gate poly on it)" in result.messages
+
+
+def test_hierarchy_does_not_matter(kit, tmp_path):
+    flat = check_centroid(write_array(kit, tmp_path), "array", ["g1", "g2"], kit)
+    deep = check_centroid(write_array(kit, tmp_path, name="deep", hier=True), "deep", ["g1", "g2"], kit)
+    assert deep.ok, deep.messages
+    assert deep.figures["groups"]["g1"]["gates"] == 4
+    # rotated by 90 degrees and mirrored: (x, y) -> (y, x), then moved by (10, -4)
+    x, y = flat.figures["array"]["centroid"]
+    assert deep.figures["array"]["centroid"] == pytest.approx((y + 10.0, x - 4.0))
+    moved = check_centroid(
+        write_array(kit, tmp_path, name="moved", hier=True, shift={(0, 0): 0.5}), "moved", ["g1", "g2"], kit
+    )
+    assert not moved.ok
+
+
+def test_unknown_net_and_shorted_nets_fail(kit, tmp_path):
+    path = write_array(kit, tmp_path)
+    result = check_centroid(path, "array", ["g1", "g3"], kit)
+    assert not result.ok
+    assert any(m.startswith("net g3 has no label") for m in result.messages)
+    shorted = check_centroid(write_array(kit, tmp_path, name="short", short=True), "short", ["g1", "g2"], kit)
+    assert not shorted.ok
+    assert "nets g1 and g2 are one net (shorted)" in shorted.messages
+
+
+def test_one_name_on_two_nets_fails(kit, tmp_path):
+    d = Drawing(kit)
+    top = draw_array(d, "array")
+    d.label(top, "met1", "g1", -1.0, bus_y(0, 1))  # g1 written on the g2 bus too
+    result = check_centroid(d.write(tmp_path / "a.gds"), "array", ["g1", "g2"], kit)
+    assert not result.ok
+    assert any(m.startswith("label g1 names 2 separate nets") for m in result.messages)
+
+
+@pytest.mark.parametrize("above, ok", [(0.151, False), (0.15, True)])
+def test_label_on_the_edge_of_its_metal_counts(kit, tmp_path, above, ok):
+    d = Drawing(kit)
+    top = draw_array(d, "array", nets=("g1", "x"))
+    d.label(top, "met1", "g2", PITCH * 5 + 1.0, bus_y(0, 1) + above)  # the g2 bus's top edge, or just above
+    result = check_centroid(d.write(tmp_path / "a.gds"), "array", ["g1", "g2"], kit)
+    assert result.ok is ok, result.messages
+    if not ok:
+        assert result.messages == ["label g2 at (7, -1.499) on met1 is over no met1 shape"]
+
+
+def test_many_shapes_are_fast(kit, tmp_path):
+    path = write_array(kit, tmp_path, patterns=("ABBA" * 60, "BAAB" * 60))
+    start = time.monotonic()
+    result = check_centroid(path, "array", ["g1", "g2"], kit)
+    seconds = time.monotonic() - start
+    assert result.ok, result.messages
+    assert result.figures["gates"] == 2 * 242
+    assert seconds < 10, f"{seconds:.1f} s"
+
+
+# ---------------------------------------------------------------------------------------------
+# guard ring
+
+
+@pytest.mark.parametrize("nested", [False, True])
+def test_ring_passes(kit, tmp_path, nested):
+    result = check_ring(write_ring(kit, tmp_path, nested=nested), "guarded", "guarded_ring", kit)
+    assert result.ok, result.messages
+    assert result.figures["placements"] == 1
+    for name in ("tap", "li1", "met1"):
+        assert result.figures["layers"][name] == {"polygons": 1, "holes": 1}
+    assert result.figures["rows"]["licon"]["bottom"]["contacts"] == 19
+
+
+def test_n_ring(kit, tmp_path):
+    assert check_ring(write_ring(kit, tmp_path, kind="n"), "guarded", "guarded_ring", kit, kind="n").ok
+    bare = check_ring(write_ring(kit, tmp_path, kind="n", nwell=False), "guarded", "guarded_ring", kit, kind="n")
+    assert not bare.ok
+    assert len(bare.messages) == 1 and bare.messages[0].startswith(f"nwell {kit.layer('nwell')}: does not cover the n-tap ring")
+
+
+CUT_BOX = db.DBox(SIDE - 0.6, 2.0, SIDE + 0.6, 3.0)  # a piece of the right side
+ALL_LAYERS = ("tap", "psdm", "li1", "met1", "licon", "mcon")
+
+
+def test_ring_with_a_side_segment_deleted_fails(kit, tmp_path):
+    path = write_ring(kit, tmp_path, remove=CUT_BOX, remove_layers=ALL_LAYERS)
+    result = check_ring(path, "guarded", "guarded_ring", kit)
+    assert not result.ok
+    for name in ("tap", "li1", "met1"):
+        assert any(m.startswith(f"{name}: the ring") and "not closed" in m for m in result.messages)
+    # with no closed ring on any layer the contact rows have no frame to be measured in
+    assert "licon: rows not checked, no closed ring on tap, li1, met1 to measure them by" in result.messages
+
+
+@pytest.mark.parametrize("layer", ["tap", "li1", "met1"])
+def test_ring_with_a_segment_deleted_in_one_layer_fails(kit, tmp_path, layer):
+    path = write_ring(kit, tmp_path, remove=CUT_BOX, remove_layers=(layer,))
+    result = check_ring(path, "guarded", "guarded_ring", kit)
+    assert not result.ok
+    assert len(result.messages) == 1, result.messages
+    message = result.messages[0]
+    assert message.startswith(f"{layer}: the ring") and "is not closed (no hole)" in message
+    half = HALF[layer]
+    x = SIDE + half - 0.001 + RING_AT.disp.x  # the open stretch of the outer edge, in top-cell um
+    assert f"open at ({x:g}, {2.0 + RING_AT.disp.y:g})" in message
+
+
+@pytest.mark.parametrize("contact", ["licon", "mcon"])
+@pytest.mark.parametrize("over, ok", [(0.01, False), (-0.01, True)])
+def test_contact_row_gap_limit(kit, tmp_path, contact, over, ok):
+    gap = 2 * pitch(kit, contact) + over
+    path = write_ring(kit, tmp_path, rows={(contact, "bottom"): ("gap", gap)})
+    result = check_ring(path, "guarded", "guarded_ring", kit)
+    assert result.ok is ok, result.messages
+    assert result.figures["rows"][contact]["bottom"]["largest_gap"] == pytest.approx(gap)
+    if not ok:
+        assert len(result.messages) == 1
+        assert result.messages[0].startswith(f"{contact} row on the bottom side")
+        assert f"gap of {gap:g} um" in result.messages[0]
+
+
+@pytest.mark.parametrize("contact", ["licon", "mcon"])
+@pytest.mark.parametrize("over, ok", [(0.01, False), (-0.01, True)])
+def test_contact_row_corner_limit(kit, tmp_path, contact, over, ok):
+    # the end gap runs from the outer edge of the ring to the first contact's near edge
+    size = kit.cuts[contact]["size"]
+    half = HALF[ROW_LAYERS[contact]]
+    start = 2 * pitch(kit, contact) + over - half + size / 2
+    path = write_ring(kit, tmp_path, rows={(contact, "bottom"): ("start", start)})
+    result = check_ring(path, "guarded", "guarded_ring", kit)
+    assert result.ok is ok, result.messages
+    if not ok:
+        assert len(result.messages) == 1 and "the first contact starts" in result.messages[0]
+
+
+def test_content_outside_the_hole_fails(kit, tmp_path):
+    path = write_ring(kit, tmp_path, content_at=(SIDE / 2 + 2.0, 0.0))
+    result = check_ring(path, "guarded", "guarded_ring", kit)
+    assert not result.ok
+    for name in ("tap", "li1", "met1"):
+        assert any(m.startswith(f"{name}: devices (diff/poly) at") for m in result.messages)
+
+
+def test_two_holes_fail(kit, tmp_path):
+    result = check_ring(write_ring(kit, tmp_path, bar=True), "guarded", "guarded_ring", kit)
+    assert not result.ok
+    assert any(m.startswith("met1: the ring has 2 holes") for m in result.messages)
+
+
+def test_ring_placed_twice_or_never_fails(kit, tmp_path):
+    twice = check_ring(write_ring(kit, tmp_path, places=2), "guarded", "guarded_ring", kit)
+    assert not twice.ok and "places the ring cell guarded_ring 2 times" in twice.messages[0]
+    never = check_ring(write_ring(kit, tmp_path, places=0), "guarded", "guarded_ring", kit)
+    assert not never.ok and never.messages == ["guarded does not place the ring cell guarded_ring"]
+
+
+def test_ring_as_the_top_cell(kit, tmp_path):
+    d = Drawing(kit)
+    draw_ring(d, d.cell("lonely"))
+    path = d.write(tmp_path / "lonely.gds")
+    result = check_ring(path, "lonely", "lonely", kit)
+    assert result.ok, result.messages
+    assert result.figures["content"] is None
+
+
+# ---------------------------------------------------------------------------------------------
+# unreadable input and the command line
+
+
+def garbled(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(130).randbytes(4096))
+    return str(path)
+
+
+def bad_inputs(kit, tmp_path):
+    return {
+        "missing": (str(tmp_path / "nothing.gds"), "array"),
+        "garbled": (garbled(tmp_path), "array"),
+        "wrong cell": (write_array(kit, tmp_path), "no_such_cell"),
+    }
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "wrong cell"])
+def test_unreadable_input_raises(kit, tmp_path, case):
+    path, cell = bad_inputs(kit, tmp_path)[case]
+    with pytest.raises(GeometryError):
+        check_centroid(path, cell, ["g1", "g2"], kit)
+    with pytest.raises(GeometryError):
+        check_ring(path, cell, "ring", kit)
+
+
+def test_no_gates_unknown_ring_cell_and_bad_arguments_raise(kit, tmp_path):
+    d = Drawing(kit)
+    d.box(d.cell("empty"), "met1", 0, 0, 1, 1)
+    path = d.write(tmp_path / "empty.gds")
+    with pytest.raises(GeometryError, match="no gates"):
+        check_centroid(path, "empty", ["g1", "g2"], kit)
+    ring = write_ring(kit, tmp_path)
+    with pytest.raises(GeometryError, match="no ring cell"):
+        check_ring(ring, "guarded", "ring_typo", kit)
+    with pytest.raises(GeometryError, match="kind"):
+        check_ring(ring, "guarded", "guarded_ring", kit, kind="x")
+    array = write_array(kit, tmp_path)
+    with pytest.raises(GeometryError, match="at least two nets"):
+        check_centroid(array, "array", ["g1", "g1"], kit)
+    with pytest.raises(GeometryError, match="terminal"):
+        check_centroid(array, "array", ["g1", "g2"], kit, terminal="source")
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "wrong cell"])
+def test_cli_exits_2_on_unreadable_input(kit, tmp_path, capsys, case):
+    path, cell = bad_inputs(kit, tmp_path)[case]
+    assert main(["centroid", path, cell, "--nets", "g1", "g2"]) == 2
+    assert capsys.readouterr().out.splitlines()[-1].startswith("geometry FAIL: ")
+    assert main(["ring", path, cell, "--ring", "ring"]) == 2
+
+
+def test_cli_pass_and_fail(kit, tmp_path, capsys):
+    good = write_array(kit, tmp_path)
+    assert main(["centroid", good, "array", "--nets", "g1", "g2"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == "geometry PASS"
+    assert lines[0].startswith("g1: 4 gates")
+    bad = write_array(kit, tmp_path, name="bad", shift={(0, 0): 0.5})
+    assert main(["centroid", bad, "bad", "--nets", "g1", "g2", "--terminal", "gate"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("geometry FAIL: group g1")
+    ring = write_ring(kit, tmp_path, kind="n", nwell=False)
+    assert main(["ring", ring, "guarded", "--ring", "guarded_ring", "--kind", "n"]) == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("geometry FAIL: nwell")
+    assert main(["ring", ring, "guarded", "--ring", "guarded_ring"]) == 0
+
+
+def test_cli_as_a_module(kit, tmp_path):
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    ring = write_ring(kit, tmp_path, remove=CUT_BOX, remove_layers=("met1",))
+    run = subprocess.run(
+        [sys.executable, "-m", "mostrix.geometry", "ring", ring, "guarded", "--ring", "guarded_ring"],
+        capture_output=True, text=True, env=env, cwd=ROOT, timeout=60,
+    )
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert run.stdout.splitlines()[-1].startswith("geometry FAIL: met1: the ring")
+    run = subprocess.run(
+        [sys.executable, "-m", "mostrix.geometry", "ring", str(tmp_path / "none.gds"), "x", "--ring", "y"],
+        capture_output=True, text=True, env=env, cwd=ROOT, timeout=60,
+    )
+    assert run.returncode == 2 and run.stdout.startswith("geometry FAIL: ")

@@ -1,0 +1,53 @@
+# mostrix
+
+mostrix is a Python library of RF and analog layout primitives for SKY130. Each primitive is a
+function that takes the kit and its sizes and draws a cell with labelled ports: transistors come
+from the kit's Magic device generators, and placement, wiring, vias, rings and pins are drawn
+with klayout.db. The library is being proven on one block, a transformer-tank LC oscillator near
+2 GHz whose third harmonic (about 6 GHz) drives a tuned buffer.
+
+## Getting started
+
+On a fresh machine, two commands build and check everything:
+
+    make          # Python environment, every layout and netlist from source, sign-off of the primitives
+    make test     # unit tests, geometry checks and the sign-off run, then the open list
+
+`make` creates `.venv` from `requirements.txt` (klayout, numpy, scipy, pytest and jinja2 from
+PyPI, pinned), builds the GDS of each cell into `build/gds/` and netlists each xschem schematic
+into `build/netlist/`. Nothing under `build/` is committed.
+
+## Tools
+
+The flow needs these tools on PATH, with the SKY130 kit under `$PDK_ROOT` (default `/opt/pdk`):
+
+| tool | used for |
+|---|---|
+| Magic | device generators, and extraction inside sign-off |
+| KLayout (klayout.db from PyPI) | placement, wiring and GDS |
+| xschem | schematics and their netlists |
+| netgen, ngspice | LVS and simulation inside sign-off |
+| signoff | the project's sign-off |
+
+`signoff` is the sign-off of this project. `make test` runs `signoff run signoff/prim_sky130.toml`
+and fails when it fails. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, which CI prints on every run.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| mostrix/kits/ | one module per kit: layers, rules, device names, Magic rc and model paths |
+| mostrix/cells/ | the primitive generators |
+| mostrix/geometry.py | centroid symmetry and guard-ring closure, read back from the GDS |
+| xschem/ | schematics and symbols of the cells; testbenches in xschem/benches/ |
+| signoff/ | the locked specification tables, the configurations and the pending list |
+| tests/ | pytest tests; inputs we write in tests/cases/, files taken from elsewhere in tests/fixtures/ |
+| doc/ | design notes in reStructuredText |
+
+## Cells
+
+| cell | what it is | ports |
+|---|---|---|
+| cross_pair | two nfet_01v8 (8 fingers of 5 um at l = 0.15 um each) in common centroid over two rows, dummies at every row end, in a p-tap ring | d1 d2 g1 g2 s b |
+| guard_ring | a p-tap ring around an empty area | b |
