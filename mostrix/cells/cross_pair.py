@@ -40,9 +40,8 @@ def check(kit, w, l, fingers, rows):
         raise LayoutError(f"cross_pair l = {l} um is outside {limits['l_min']} to {limits['l_max']} um")
     if not limits["w_min"] <= w <= limits["w_max"]:
         raise LayoutError(f"cross_pair w = {w} um is outside {limits['w_min']} to {limits['w_max']} um")
-    # three source and drain buses with their vias must fit over the finger
-    least = 3 * (2 * kit.cuts["via1"]["above"] + 2 * kit.cuts["via1"]["size"] + kit.cuts["via1"]["space"]) / 2
-    least = max(least, 3 * (0.34 + 0.2))
+    # three source and drain buses must fit over the finger at a pitch of w / 3
+    least = 3 * (SD_BUS + kit.rules["met2_space"])
     if w < least - 1e-9:
         raise LayoutError(f"cross_pair w = {w} um is under {least:.2f} um, the least that holds the three source and drain buses")
     if rows != 2:

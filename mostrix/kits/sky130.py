@@ -3,7 +3,6 @@
 Rule names follow the SkyWater SKY130 design rule manual (periodic rules). Values are in um.
 """
 
-import re
 from pathlib import Path
 
 NAME = "sky130"
@@ -152,12 +151,3 @@ class Kit:
 
     def on_grid(self, value):
         return abs(value / self.grid - round(value / self.grid)) < 1e-6
-
-    def sheet_resistance(self, param):
-        """A sheet resistance parameter (such as 'rsh_m5') read from the kit's model files."""
-        pattern = re.compile(rf"\b{re.escape(param)}\s*=\s*([-+0-9.eE]+)")
-        for path in sorted((self.root / "libs.tech/combined").rglob("*.spice")):
-            match = pattern.search(path.read_text(errors="replace"))
-            if match:
-                return float(match.group(1))
-        raise KeyError(f"{param} is not defined in the {self.name} model files")

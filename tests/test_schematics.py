@@ -1,0 +1,113 @@
+import importlib
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "scripts" / "netlist.sh"
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def run_netlister(cell, tmp_path):
+    # an empty HOME, as on a fresh CI runner
+    home = tmp_path / "home"
+    home.mkdir()
+    env = dict(os.environ, HOME=str(home))
+    out = tmp_path / f"{cell}.spice"
+    result = subprocess.run(
+        [str(NETLIST), str(ROOT / "xschem" / f"{cell}.sch"), str(out)],
+        cwd=ROOT, env=env, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out.read_text()
+
+
+def parse_subckt(text):
+    """Return (name, ports, devices) of the single .subckt in a netlist.
+
+    Each device is (instance, nets, model, params). Any line that is neither
+    a comment, a device nor the .subckt/.ends pair is an error.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            assert lines, f"continuation with nothing to continue: {raw!r}"
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    assert lines and lines[0].lower().startswith(".subckt "), f"no leading .subckt in:\n{text}"
+    assert lines[-1].lower() == ".ends", f"no trailing .ends in:\n{text}"
+    _, name, *ports = lines[0].split()
+
+    devices = []
+    for line in lines[1:-1]:
+        words = line.split()
+        assert words[0][0].upper() in "XM", f"unexpected line: {line!r}"
+        positional = [word for word in words if "=" not in word]
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        assert len(params) == len(words) - len(positional), f"unparsed words: {line!r}"
+        instance, *nets, model = positional
+        devices.append((instance, nets, model, params))
+    return name, ports, devices
+
+
+def number(value):
+    try:
+        return float(value)
+    except ValueError:
+        pytest.fail(f"parameter {value!r} is not a plain number")
+
+
+@pytest.fixture(scope="module")
+def cross_pair(tmp_path_factory):
+    return parse_subckt(run_netlister("cross_pair", tmp_path_factory.mktemp("cross_pair")))
+
+
+def test_cross_pair_ports(cross_pair):
+    name, ports, _ = cross_pair
+    assert name == "cross_pair"
+    assert ports == ["d1", "d2", "g1", "g2", "s", "b"]
+
+
+def test_cross_pair_devices(cross_pair):
+    _, _, devices = cross_pair
+    assert [model for _, _, model, _ in devices] == [NFET, NFET]
+
+    # drain gate source body
+    nets = {instance.upper(): terminals for instance, terminals, _, _ in devices}
+    assert nets == {
+        "XM1": ["d1", "g1", "s", "b"],
+        "XM2": ["d2", "g2", "s", "b"],
+    }
+
+    for instance, _, _, params in devices:
+        sizes = {key.lower(): number(value) for key, value in params.items()}
+        assert sizes["l"] == pytest.approx(0.15), instance
+        assert sizes["nf"] == 8, instance
+        assert sizes["w"] == pytest.approx(40.0), instance
+        assert sizes.get("m", 1) == 1, instance
+
+
+def test_cross_pair_matches_signed_off_layout(cross_pair):
+    signed_off = importlib.import_module("mostrix.cells.cross_pair").SIGNED_OFF
+    _, _, devices = cross_pair
+
+    # the kit symbol takes W as the total over all fingers
+    for instance, _, _, params in devices:
+        sizes = {key.lower(): number(value) for key, value in params.items()}
+        assert sizes["l"] == pytest.approx(signed_off["l"]), instance
+        assert sizes["nf"] == signed_off["fingers"], instance
+        assert sizes["w"] == pytest.approx(signed_off["w"] * signed_off["fingers"]), instance
+
+
+def test_guard_ring(tmp_path):
+    name, ports, devices = parse_subckt(run_netlister("guard_ring", tmp_path))
+    assert name == "guard_ring"
+    assert ports == ["b"]
+    assert devices == []
