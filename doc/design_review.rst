@@ -126,7 +126,8 @@ part that will carry it and is marked as not built yet.
        side, with no gap over two pitches.
      - Covered now by the geometry check's unit tests, which include a
        segment deleted in one layer only, and by the ring_segment_deleted
-       fault of prim_sky130, which must make the geometry check fail.
+       fault of prim_sky130, which every sign-off run of make test plants
+       and which must make the geometry check fail.
    * - 9
      - The model understated loss at 3 f0, and sign-off could not see a
        wrong km.

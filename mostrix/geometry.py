@@ -1,13 +1,4 @@
-"""Geometry checks that read a drawn cell back from its GDS file.
-
-check_centroid: the device groups of a common-centroid array, found by tracing nets through the
-layers of the kit, share one centroid.
-check_ring: a guard ring is closed on tap, li1 and met1, encloses the devices, and its contact
-rows run along all four sides.
-
-Both read only the GDS file, never what the generator meant to draw. Every layer comes from the
-kit, so the module holds no layer numbers of its own.
-"""
+"""Geometry checks that read a drawn cell back from its GDS file."""
 
 import argparse
 import sys
@@ -19,7 +10,7 @@ import klayout.db as db
 
 
 class GeometryError(Exception):
-    """The input cannot be checked at all: a missing or unreadable file, an unknown cell, no gates."""
+    """Raised when the input cannot be checked at all (missing file, unknown cell, no gates)."""
 
 
 @dataclass
@@ -32,7 +23,7 @@ class Result:
 TERMINALS = ("gate", "drain")
 KINDS = ("p", "n")
 RING_LAYERS = ("tap", "li1", "met1")
-# contact rows, each measured in the frame of the first of its layers that forms a closed ring
+# Each contact row is measured against the first of its layers that forms a closed ring.
 ROW_FRAMES = {"licon": ("tap", "li1", "met1"), "mcon": ("li1", "met1", "tap")}
 SIDES = ("bottom", "top", "left", "right")
 
@@ -65,21 +56,22 @@ def _um(value, dbu):
     return float(value) * dbu
 
 
-def _fmt(value):
+def _format(value):
     text = f"{float(value):.4f}".rstrip("0").rstrip(".")
     return "0" if text in ("", "-0") else text
 
 
-def _pt(x, y, dbu):
-    return f"({_fmt(_um(x, dbu))}, {_fmt(_um(y, dbu))})"
+def _point(x, y, dbu):
+    return f"({_format(_um(x, dbu))}, {_format(_um(y, dbu))})"
 
 
 def _box(box, dbu):
-    return f"({_fmt(_um(box.left, dbu))}, {_fmt(_um(box.bottom, dbu))})-({_fmt(_um(box.right, dbu))}, {_fmt(_um(box.top, dbu))})"
+    return f"({_format(_um(box.left, dbu))}, {_format(_um(box.bottom, dbu))})-({_format(_um(box.right, dbu))}, {_format(_um(box.top, dbu))})"
 
 
 def _interior_point(polygon):
-    """A point strictly inside the polygon: the vertex mean of its largest convex trapezoid."""
+    # We take the vertex mean of the largest trapezoid because the bbox centre of an L-shaped or
+    # ring polygon can lie outside it.
     best = max(polygon.decompose_trapezoids(), key=lambda p: p.area())
     points = list(best.each_point())
     return db.Point(
@@ -89,24 +81,23 @@ def _interior_point(polygon):
 
 
 def _area_moments(polygon):
-    """Area and first moments of a polygon (holes taken out), exact, in dbu units."""
     area = Fraction(0)
     mx = Fraction(0)
     my = Fraction(0)
     for piece in polygon.decompose_trapezoids():
-        pts = list(piece.each_point())
+        points = list(piece.each_point())
         a2 = 0
         cx6 = 0
         cy6 = 0
-        for i, p in enumerate(pts):
-            q = pts[(i + 1) % len(pts)]
+        for i, p in enumerate(points):
+            q = points[(i + 1) % len(points)]
             cross = p.x * q.y - q.x * p.y
             a2 += cross
             cx6 += (p.x + q.x) * cross
             cy6 += (p.y + q.y) * cross
         if a2 == 0:
             continue
-        # the signed area cancels out of the centroid, so the orientation of the piece does not matter
+        # The sign of a2 cancels in the centroid, which makes the winding of each piece irrelevant.
         a = Fraction(abs(a2), 2)
         area += a
         mx += a * Fraction(cx6, 3 * a2)
@@ -119,17 +110,18 @@ def _area_moments(polygon):
 
 
 class _Nets:
-    """The nets of a cell, flattened, traced through the kit's layers."""
-
     def __init__(self, layout, top, kit):
         self.kit = kit
-        # a flat copy, so that every net is one net of the top circuit whatever the hierarchy was
+
+        # Extraction runs on a flat copy to keep every net in the top circuit, whatever the hierarchy.
         self.layout = db.Layout()
         self.layout.dbu = layout.dbu
         self.top = self.layout.create_cell(top.name)
         self.top.copy_tree(top)
         self.top.flatten(-1, True)
         self.dbu = self.layout.dbu
+
+        # layers
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
         self.l2n = l2n
         self.flat = {}
@@ -145,21 +137,24 @@ class _Nets:
         poly = self.regions["poly"]
         self.regions["sd"] = diff - poly
         l2n.register(self.regions["sd"], "sd")
-        r = self.regions
+
+        # connectivity
+        regions = self.regions
         for name in ["sd", "tap", "poly", "licon"]:
-            l2n.connect(r[name])
+            l2n.connect(regions[name])
         for name in ["sd", "tap", "poly"]:
-            l2n.connect(r[name], r["licon"])
+            l2n.connect(regions[name], regions["licon"])
         lower = kit.metals[0]
-        l2n.connect(r["licon"], r[lower])
-        l2n.connect(r[lower])
+        l2n.connect(regions["licon"], regions[lower])
+        l2n.connect(regions[lower])
         for metal in kit.metals[1:]:
             cut = kit.cut_below[metal]
-            l2n.connect(r[cut])
-            l2n.connect(r[lower], r[cut])
-            l2n.connect(r[cut], r[metal])
-            l2n.connect(r[metal])
+            l2n.connect(regions[cut])
+            l2n.connect(regions[lower], regions[cut])
+            l2n.connect(regions[cut], regions[metal])
+            l2n.connect(regions[metal])
             lower = metal
+
         l2n.extract_netlist()
 
     def flat_region(self, name):
@@ -176,7 +171,6 @@ class _Nets:
         return None if net is None else net.cluster_id
 
     def labels(self):
-        """(text, metal, point, net id or None) for every label on the label layers."""
         found = []
         for metal in self.kit.metals:
             layer = _layer(self.layout, self.kit, f"{metal}_label")
@@ -185,7 +179,7 @@ class _Nets:
                 continue
             shapes = self.flat_region(metal)
             for text, point in texts:
-                # the drawing shape of the same metal under the text point, edges included
+                # a label on the edge of its shape counts
                 near = shapes.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
                 net = None
                 for polygon in near.each():
@@ -197,7 +191,7 @@ class _Nets:
 
 
 def check_centroid(gds_path, cell, nets, kit, terminal="gate"):
-    """Whether the gate groups on the named nets share the centroid of the whole array."""
+    """Checks that the gate groups on the named nets share the centroid of the whole array."""
     if terminal not in TERMINALS:
         raise GeometryError(f"terminal must be one of {', '.join(TERMINALS)}, not {terminal!r}")
     names = list(dict.fromkeys(nets))
@@ -216,9 +210,9 @@ def check_centroid(gds_path, cell, nets, kit, terminal="gate"):
         if text not in names:
             continue
         if net is None:
-            messages.append(f"label {text} at {_pt(point.x, point.y, dbu)} on {metal} is over no {metal} shape")
+            messages.append(f"label {text} at {_point(point.x, point.y, dbu)} on {metal} is over no {metal} shape")
             continue
-        label_nets.setdefault(text, {}).setdefault(net, []).append(f"{metal} {_pt(point.x, point.y, dbu)}")
+        label_nets.setdefault(text, {}).setdefault(net, []).append(f"{metal} {_point(point.x, point.y, dbu)}")
 
     group_net = {}
     for name in names:
@@ -241,10 +235,10 @@ def check_centroid(gds_path, cell, nets, kit, terminal="gate"):
         else:
             seen[net] = name
 
-    # the nets each gate belongs to through the chosen terminal
+    # nets of each gate
     step = max(1, round(kit.grid / dbu))
     if terminal == "drain":
-        # the diffusion in a shape container, for its spatial look-up
+        # indexed for per-gate overlap queries
         sd = db.Shapes()
         sd.insert(traced.flat_region("sd"))
     gate_nets = []
@@ -253,7 +247,7 @@ def check_centroid(gds_path, cell, nets, kit, terminal="gate"):
             net = traced.net_at("poly", _interior_point(gate))
             gate_nets.append({net} - {None})
         else:
-            # the diffusion just beside the gate, one grid step wide, on each side
+            # diffusion one grid step either side
             near = db.Region([shape.polygon for shape in sd.each_overlapping(gate.bbox().enlarged(step, step))])
             beside = (db.Region(gate).sized(step) - db.Region(gate)) & near
             gate_nets.append({traced.net_at("sd", _interior_point(p)) for p in beside.each()} - {None})
@@ -264,8 +258,8 @@ def check_centroid(gds_path, cell, nets, kit, terminal="gate"):
         for name in owners:
             groups[name].append(index)
         if len(owners) > 1:
-            c = gates[index].bbox().center()
-            messages.append(f"gate at {_pt(c.x, c.y, dbu)} belongs to {' and '.join(owners)} at once")
+            centre = gates[index].bbox().center()
+            messages.append(f"gate at {_point(centre.x, centre.y, dbu)} belongs to {' and '.join(owners)} at once")
 
     for name in names:
         if name in group_net and not groups[name]:
@@ -298,8 +292,8 @@ def check_centroid(gds_path, cell, nets, kit, terminal="gate"):
             off = [axis for axis, d in (("x", dx), ("y", dy)) if abs(d) > limit]
             if off:
                 messages.append(
-                    f"group {name}: centroid {_pt(gx, gy, dbu)} is off the array centroid {_pt(ax, ay, dbu)} "
-                    f"by ({_fmt(_um(dx, dbu))}, {_fmt(_um(dy, dbu))}) um, more than one grid step "
+                    f"group {name}: centroid {_point(gx, gy, dbu)} is off the array centroid {_point(ax, ay, dbu)} "
+                    f"by ({_format(_um(dx, dbu))}, {_format(_um(dy, dbu))}) um, more than one grid step "
                     f"({kit.grid} um) in {' and '.join(off)}"
                 )
     return Result(ok=not messages, messages=messages, figures=figures)
@@ -310,7 +304,6 @@ def check_centroid(gds_path, cell, nets, kit, terminal="gate"):
 
 
 def _placements(layout, parent, target, trans=None):
-    """Every placement of cell index target under cell index parent, as a transformation into parent."""
     trans = trans or db.ICplxTrans()
     found = []
     for inst in layout.cell(parent).each_inst():
@@ -327,7 +320,6 @@ def _placements(layout, parent, target, trans=None):
 
 
 def _ring_shape(name, region, dbu):
-    """(messages, polygon, hole polygon) for one ring layer: it must merge to one polygon with one hole."""
     polygons = list(region.each())
     if not polygons:
         return [f"{name}: the ring has no {name} shapes"], None, None
@@ -337,7 +329,7 @@ def _ring_shape(name, region, dbu):
         return [f"{name}: the ring is broken into {len(polygons)} pieces ({pieces}{more})"], None, None
     polygon = polygons[0]
     if polygon.holes() == 0:
-        # where the outer edge of the ring's bounding box is not drawn, for a rectangular ring the gap
+        # open stretch of the bbox rim
         bbox = polygon.bbox()
         rim = db.Region(bbox) - db.Region(bbox.enlarged(-1, -1))
         gaps = ", ".join(_box(p.bbox(), dbu) for p in (rim - region).merged().each())
@@ -353,40 +345,36 @@ def _ring_shape(name, region, dbu):
 
 
 def _row_findings(contact, side, boxes, frame, hole, pitch, dbu):
-    """Messages for one contact row along one side of a ring.
-
-    frame is the ring's bounding box and hole the bounding box of its hole; the side's strip is the
-    part of the frame between them, and the side runs the full length of the frame (corners included).
-    """
+    # frame and hole are bounding boxes. The side's strip lies between them and runs the full frame
+    # length, corners included.
     if side in ("bottom", "top"):
         lo, hi = (frame.bottom, hole.bottom) if side == "bottom" else (hole.top, frame.top)
         ends = (frame.left, frame.right)
         inside = [b for b in boxes if lo <= b.center().y <= hi]
         spans = sorted((b.left, b.right) for b in inside)
-        across, coord = f"y {_fmt(_um(lo, dbu))}..{_fmt(_um(hi, dbu))}", "x"
+        across, coord = f"y {_format(_um(lo, dbu))}..{_format(_um(hi, dbu))}", "x"
     else:
         lo, hi = (frame.left, hole.left) if side == "left" else (hole.right, frame.right)
         ends = (frame.bottom, frame.top)
         inside = [b for b in boxes if lo <= b.center().x <= hi]
         spans = sorted((b.bottom, b.top) for b in inside)
-        across, coord = f"x {_fmt(_um(lo, dbu))}..{_fmt(_um(hi, dbu))}", "y"
+        across, coord = f"x {_format(_um(lo, dbu))}..{_format(_um(hi, dbu))}", "y"
     limit = 2 * pitch
     where = f"{contact} row on the {side} side ({across})"
     if not spans:
         return [f"no {contact} on the {side} side ({across})"], 0, None
-    # A gap is a stretch of the side that no contact covers, measured along the side: from the
-    # side's end (the outer edge of the ring at the corner) to the near edge of the first contact,
-    # from the far edge of one contact to the near edge of the next, and from the last contact's
-    # far edge to the other end. Contacts that overlap along the side (two rows) leave no gap.
-    # A gap of exactly two pitches passes.
+
+    # Gaps run from the ring's outer edge at the corner to the first contact, between contact edges,
+    # and from the last contact to the far corner. Overlapping contacts (two rows) leave no gap, and
+    # a gap of exactly two pitches passes.
     messages = []
     largest = 0
     first = spans[0][0] - ends[0]
     largest = max(largest, first)
     if first > limit:
         messages.append(
-            f"{where}: the first contact starts {_fmt(_um(first, dbu))} um from the corner at "
-            f"{coord}={_fmt(_um(ends[0], dbu))}, more than two pitches ({_fmt(_um(limit, dbu))} um)"
+            f"{where}: the first contact starts {_format(_um(first, dbu))} um from the corner at "
+            f"{coord}={_format(_um(ends[0], dbu))}, more than two pitches ({_format(_um(limit, dbu))} um)"
         )
     reach = spans[0][1]
     for low, high in spans[1:]:
@@ -394,22 +382,22 @@ def _row_findings(contact, side, boxes, frame, hole, pitch, dbu):
         largest = max(largest, gap)
         if gap > limit:
             messages.append(
-                f"{where}: gap of {_fmt(_um(gap, dbu))} um between contacts ending at {coord}={_fmt(_um(reach, dbu))} "
-                f"and starting at {coord}={_fmt(_um(low, dbu))}, more than two pitches ({_fmt(_um(limit, dbu))} um)"
+                f"{where}: gap of {_format(_um(gap, dbu))} um between contacts ending at {coord}={_format(_um(reach, dbu))} "
+                f"and starting at {coord}={_format(_um(low, dbu))}, more than two pitches ({_format(_um(limit, dbu))} um)"
             )
         reach = max(reach, high)
     last = ends[1] - reach
     largest = max(largest, last)
     if last > limit:
         messages.append(
-            f"{where}: the last contact ends {_fmt(_um(last, dbu))} um from the corner at "
-            f"{coord}={_fmt(_um(ends[1], dbu))}, more than two pitches ({_fmt(_um(limit, dbu))} um)"
+            f"{where}: the last contact ends {_format(_um(last, dbu))} um from the corner at "
+            f"{coord}={_format(_um(ends[1], dbu))}, more than two pitches ({_format(_um(limit, dbu))} um)"
         )
     return messages, len(spans), largest
 
 
 def check_ring(gds_path, cell, ring_cell, kit, kind="p"):
-    """Whether the guard ring in ring_cell, as placed in cell, is closed around the cell's devices."""
+    """Checks that the guard ring in ring_cell, as placed in cell, is closed around the devices."""
     if kind not in KINDS:
         raise GeometryError(f"kind must be one of {', '.join(KINDS)}, not {kind!r}")
     layout, top = _load(gds_path, cell)
@@ -427,7 +415,7 @@ def check_ring(gds_path, cell, ring_cell, kit, kind="p"):
         if not placements:
             message = f"{cell} does not place the ring cell {ring_cell}"
         else:
-            spots = ", ".join(_pt(t.disp.x, t.disp.y, dbu) for t in placements[:6])
+            spots = ", ".join(_point(t.disp.x, t.disp.y, dbu) for t in placements[:6])
             message = f"{cell} places the ring cell {ring_cell} {len(placements)} times (at {spots}), not once"
         return Result(ok=False, messages=[message], figures=figures)
     trans = placements[0]
@@ -440,11 +428,12 @@ def check_ring(gds_path, cell, ring_cell, kit, kind="p"):
             return db.Region()
         region = db.Region()
         for name in ("diff", "poly"):
-            it = top.begin_shapes_rec(_layer(layout, kit, name))
-            it.unselect_cells([ring.cell_index()])
-            region += db.Region(it)
+            shapes = top.begin_shapes_rec(_layer(layout, kit, name))
+            shapes.unselect_cells([ring.cell_index()])
+            region += db.Region(shapes)
         return region.merged()
 
+    # ring layers
     messages = []
     content = content_region()
     figures["content"] = None if content.is_empty() else _box(content.bbox(), dbu)
@@ -466,6 +455,7 @@ def check_ring(gds_path, cell, ring_cell, kit, kind="p"):
                 f"{name}: devices (diff/poly) at {_box(outside.bbox(), dbu)} lie outside the ring's hole {_box(hole.bbox(), dbu)}"
             )
 
+    # nwell under an n-tap ring
     if kind == "n":
         tap = ring_region("tap")
         nwell = db.Region(top.begin_shapes_rec(_layer(layout, kit, "nwell"))).merged()
@@ -474,6 +464,7 @@ def check_ring(gds_path, cell, ring_cell, kit, kind="p"):
             spots = ", ".join(_box(p.bbox(), dbu) for p in list(bare.each())[:6])
             messages.append(f"nwell {kit.layer('nwell')}: does not cover the n-tap ring at {spots}")
 
+    # contact rows
     for contact, frame_layers in ROW_FRAMES.items():
         frame_layer = next((f for f in frame_layers if f in frames), None)
         if frame_layer is None:
@@ -503,7 +494,7 @@ def _summary(result):
         cx, cy = group["centroid"]
         dx, dy = group["offset"]
         lines.append(
-            f"{name}: {group['gates']} gate{'' if group['gates'] == 1 else 's'}, centroid ({_fmt(cx)}, {_fmt(cy)}) um, offset ({_fmt(dx)}, {_fmt(dy)}) um"
+            f"{name}: {group['gates']} gate{'' if group['gates'] == 1 else 's'}, centroid ({_format(cx)}, {_format(cy)}) um, offset ({_format(dx)}, {_format(dy)}) um"
         )
     return lines
 

@@ -1,4 +1,4 @@
-"""Tests of mostrix.geometry on small layouts drawn here with klayout.db (layers from the kit)."""
+"""Tests of the geometry checks on small layouts drawn with klayout.db."""
 
 import os
 import random
@@ -22,8 +22,6 @@ def kit():
 
 
 class Drawing:
-    """A layout being drawn, in um, with layers named as the kit names them."""
-
     CHAIN = ["licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
     PAD = {"poly": 0.33, "li1": 0.33, "met1": 0.33, "met2": 0.4, "met3": 0.4, "met4": 1.5, "met5": 1.5}
 
@@ -52,7 +50,6 @@ class Drawing:
         self.shapes(cell, f"{metal}_label").insert(db.DText(text, x, y))
 
     def stack(self, cell, x, y, lower, upper, skip=()):
-        """Cuts and pads at (x, y) from the layer lower up to the layer upper (both have pads)."""
         start = 0 if lower == "poly" else self.CHAIN.index(lower) + 1
         for name in self.CHAIN[start : self.CHAIN.index(upper) + 1]:
             if name in skip:
@@ -70,7 +67,8 @@ class Drawing:
 
 
 # ---------------------------------------------------------------------------------------------
-# a two-row array: fingers A on nets[0], B on nets[1], a dummy on "b" at each row end
+# two-row array
+# Fingers A are on nets[0] and B on nets[1], and each row ends in a dummy on net b.
 
 PITCH = 1.2
 BUS_LEVELS = {"A": 0, "B": 1, "D": 2}
@@ -80,18 +78,17 @@ def bus_y(row, level):
     return -0.85 - 0.8 * level if row == 0 else 3.85 + 0.8 * level
 
 
-def draw_finger(d, cell, x, y0, yc, row):
-    """A poly finger across the row at y0 with a contact to the met1 bus at yc."""
+def draw_finger(drawing, cell, x, y0, yc, row):
     if row == 0:
-        d.box(cell, "poly", x - 0.075, yc, x + 0.075, y0 + 1.2)
+        drawing.box(cell, "poly", x - 0.075, yc, x + 0.075, y0 + 1.2)
     else:
-        d.box(cell, "poly", x - 0.075, y0 - 0.2, x + 0.075, yc)
-    d.stack(cell, x, yc, "poly", "li1")
-    d.cut(cell, "mcon", x, yc)
+        drawing.box(cell, "poly", x - 0.075, y0 - 0.2, x + 0.075, yc)
+    drawing.stack(cell, x, yc, "poly", "li1")
+    drawing.cut(cell, "mcon", x, yc)
 
 
 def draw_array(
-    d,
+    drawing,
     cell,
     patterns=("ABBA", "BAAB"),
     shift=None,
@@ -101,14 +98,13 @@ def draw_array(
     hier=False,
     short=False,
 ):
-    """shift maps (row, index in the pattern) to a displacement in x of that finger (um).
-
-    With hier the fingers are instances of their own cells inside a cell "core", which the top
-    cell places rotated and mirrored; the g1 label is in the top cell, the g2 label in "core".
-    """
+    # shift maps (row, index in the pattern) to an x displacement in um
     shift = shift or {}
-    top = d.cell(cell)
-    core = d.cell(f"{cell}_core") if hier else top
+    top = drawing.cell(cell)
+
+    # With hier the fingers are cells of their own inside a core cell, which the top cell places
+    # rotated and mirrored. The g1 label is then drawn in the top cell and the g2 label in the core.
+    core = drawing.cell(f"{cell}_core") if hier else top
     to_top = db.DCplxTrans(1.0, 90.0, True, 10.0, -4.0) if hier else db.DCplxTrans()
     if hier:
         top.insert(db.DCellInstArray(core.cell_index(), to_top))
@@ -116,83 +112,84 @@ def draw_array(
     xmax = (n - 1) * PITCH
     for row, pattern in enumerate(patterns):
         y0 = 0.0 if row == 0 else 2.0
-        d.box(core, "diff", -0.5, y0, xmax + 0.5, y0 + 1.0)
-        d.box(core, "nsdm", -0.625, y0 - 0.125, xmax + 0.625, y0 + 1.125)
+        drawing.box(core, "diff", -0.5, y0, xmax + 0.5, y0 + 1.0)
+        drawing.box(core, "nsdm", -0.625, y0 - 0.125, xmax + 0.625, y0 + 1.125)
         for level in BUS_LEVELS.values():
             yc = bus_y(row, level)
-            d.box(core, "met1", -2.0, yc - 0.15, xmax + 2.0, yc + 0.15)
+            drawing.box(core, "met1", -2.0, yc - 0.15, xmax + 2.0, yc + 0.15)
         for i, kind in enumerate("D" + pattern + "D"):
             xc = i * PITCH + (shift.get((row, i - 1), 0.0) if kind != "D" else 0.0)
             yc = bus_y(row, BUS_LEVELS[kind])
             if hier:
                 name = f"{cell}_finger_{row}_{kind}"
-                if d.layout.cell(name) is None:
-                    draw_finger(d, d.cell(name), 0.0, y0, yc, row)
-                core.insert(db.DCellInstArray(d.layout.cell(name).cell_index(), db.DTrans(xc, 0.0)))
+                if drawing.layout.cell(name) is None:
+                    draw_finger(drawing, drawing.cell(name), 0.0, y0, yc, row)
+                core.insert(db.DCellInstArray(drawing.layout.cell(name).cell_index(), db.DTrans(xc, 0.0)))
             else:
-                draw_finger(d, core, xc, y0, yc, row)
-    # the buses of each gate net in both rows joined on met2
+                draw_finger(drawing, core, xc, y0, yc, row)
+
+    # rows joined on met2
     for level, x in ((0, -1.6), (1, xmax + 1.6)):
         y_low, y_high = bus_y(0, level), bus_y(1, level)
-        d.cut(core, "via1", x, y_low)
-        d.cut(core, "via1", x, y_high)
-        d.box(core, "met2", x - 0.15, y_low - 0.15, x + 0.15, y_high + 0.15)
+        drawing.cut(core, "via1", x, y_low)
+        drawing.cut(core, "via1", x, y_high)
+        drawing.box(core, "met2", x - 0.15, y_low - 0.15, x + 0.15, y_high + 0.15)
     if short:
-        d.box(core, "met1", -2.0, bus_y(0, 1), -1.8, bus_y(0, 0))
+        drawing.box(core, "met1", -2.0, bus_y(0, 1), -1.8, bus_y(0, 0))
     for name, level, x in ((nets[0], 0, -1.0), (nets[1], 1, xmax + 1.0)):
         yc = bus_y(0, level)
         if label_metal != "met1":
-            d.stack(core, x, yc, "met1", label_metal, skip=skip)
+            drawing.stack(core, x, yc, "met1", label_metal, skip=skip)
         if level == 1 and hier:
-            d.label(core, label_metal, name, x, yc)  # one label down in the hierarchy, one in the top cell
+            drawing.label(core, label_metal, name, x, yc)  # one label down in the hierarchy, one in the top cell
         else:
-            p = to_top * db.DPoint(x, yc)
-            d.label(top, label_metal, name, p.x, p.y)
+            point = to_top * db.DPoint(x, yc)
+            drawing.label(top, label_metal, name, point.x, point.y)
     for row in (0, 1):
-        p = to_top * db.DPoint(-1.0, bus_y(row, 2))
-        d.label(top, "met1", "b", p.x, p.y)
+        point = to_top * db.DPoint(-1.0, bus_y(row, 2))
+        drawing.label(top, "met1", "b", point.x, point.y)
     return top
 
 
 def write_array(kit, tmp_path, name="array", **options):
-    d = Drawing(kit)
-    draw_array(d, name, **options)
-    return d.write(tmp_path / f"{name}.gds")
+    drawing = Drawing(kit)
+    draw_array(drawing, name, **options)
+    return drawing.write(tmp_path / f"{name}.gds")
 
 
 # ---------------------------------------------------------------------------------------------
-# one row on a shared gate net g, grouped by the diffusion beside each finger
+# one-row mirror on gate net g, for drain grouping
 
 
 def write_drain_row(kit, tmp_path, sd_nets):
-    d = Drawing(kit)
-    cell = d.cell("mirror")
+    drawing = Drawing(kit)
+    cell = drawing.cell("mirror")
     n = len(sd_nets)
     xmax = (n - 1) * PITCH
-    d.box(cell, "diff", -0.4, 0.0, xmax + 0.4, 1.0)
-    ups = [net for net in dict.fromkeys(sd_nets) if net != "s"]
-    levels = {net: 1.65 + 0.8 * k for k, net in enumerate(ups)}
+    drawing.box(cell, "diff", -0.4, 0.0, xmax + 0.4, 1.0)
+    drains = [net for net in dict.fromkeys(sd_nets) if net != "s"]
+    levels = {net: 1.65 + 0.8 * k for k, net in enumerate(drains)}
     levels.update({"s": -0.65, "g": -1.45})
     for net, yc in levels.items():
-        d.box(cell, "met1", -1.0, yc - 0.15, xmax + 1.0, yc + 0.15)
-        d.label(cell, "met1", net, -0.6, yc)
+        drawing.box(cell, "met1", -1.0, yc - 0.15, xmax + 1.0, yc + 0.15)
+        drawing.label(cell, "met1", net, -0.6, yc)
     for i, net in enumerate(sd_nets):
         x, yc = i * PITCH, levels[net]
-        d.cut(cell, "licon", x, 0.5)
-        d.box(cell, "li1", x - 0.165, min(0.335, yc - 0.165), x + 0.165, max(0.665, yc + 0.165))
-        d.cut(cell, "mcon", x, yc)
+        drawing.cut(cell, "licon", x, 0.5)
+        drawing.box(cell, "li1", x - 0.165, min(0.335, yc - 0.165), x + 0.165, max(0.665, yc + 0.165))
+        drawing.cut(cell, "mcon", x, yc)
     for j in range(n - 1):
         x, yc = (j + 0.5) * PITCH, levels["g"]
-        d.box(cell, "poly", x - 0.075, yc, x + 0.075, 1.2)
-        d.stack(cell, x, yc, "poly", "li1")
-        d.cut(cell, "mcon", x, yc)
-    return d.write(tmp_path / "mirror.gds")
+        drawing.box(cell, "poly", x - 0.075, yc, x + 0.075, 1.2)
+        drawing.stack(cell, x, yc, "poly", "li1")
+        drawing.cut(cell, "mcon", x, yc)
+    return drawing.write(tmp_path / "mirror.gds")
 
 
 # ---------------------------------------------------------------------------------------------
-# a guard ring in its own cell around one device in the top cell
+# guard ring around one device
 
-SIDE = 6.12  # the ring's centre line is a square of this side, in the ring cell from (0, 0)
+SIDE = 6.12  # centre-line square of the ring, from (0, 0) in the ring cell
 HALF = {"tap": 0.205, "psdm": 0.33, "nsdm": 0.33, "li1": 0.165, "met1": 0.145, "nwell": 0.385}
 ROW_LAYERS = {"licon": "tap", "mcon": "li1"}
 
@@ -202,78 +199,73 @@ def pitch(kit, contact):
 
 
 def row_centres(kit, contact, change=None):
-    """Centres of one side's contacts from corner 0 to corner SIDE.
-
-    change ("gap", g): after the fourth contact leave an empty stretch of g um, edge to edge.
-    change ("start", s): the first contact's centre sits s um from the corner.
-    """
-    p = pitch(kit, contact)
+    # change ("gap", g) leaves g um clear after the fourth contact, edge to edge
+    # change ("start", s) puts the first centre s um from the corner
+    step = pitch(kit, contact)
     size = kit.cuts[contact]["size"]
     if change is None:
-        n = int(SIDE / p + 1e-9)
+        n = int(SIDE / step + 1e-9)
         return [i * SIDE / n for i in range(n + 1)]
     what, value = change
     if what == "gap":
-        centres = [i * p for i in range(4)]
+        centres = [i * step for i in range(4)]
         centres.append(centres[-1] + size + value)
     else:
         centres = [value]
-    while centres[-1] + p <= SIDE - p + 1e-9:
-        centres.append(centres[-1] + p)
+    while centres[-1] + step <= SIDE - step + 1e-9:
+        centres.append(centres[-1] + step)
     return centres + [SIDE]
 
 
-def draw_ring(d, cell, kind="p", remove=None, remove_layers=(), rows=None, nwell=True, bar=False):
-    """remove: a box (ring-cell um) taken out of each layer in remove_layers (contacts by centre).
-
-    rows maps (contact, side) to a change of that row, as row_centres takes it.
-    """
+def draw_ring(drawing, cell, kind="p", remove=None, remove_layers=(), rows=None, nwell=True, bar=False):
+    # remove is a box in ring-cell um, cut from each layer in remove_layers (contacts by centre)
+    # rows maps (contact, side) to a row_centres change
     rows = rows or {}
     implant = "psdm" if kind == "p" else "nsdm"
     layers = ["tap", implant, "li1", "met1"] + (["nwell"] if kind == "n" and nwell else [])
     for name in layers:
-        h = HALF[name]
-        band = db.Region(db.DBox(-h, -h, SIDE + h, SIDE + h).to_itype(d.layout.dbu))
-        band -= db.Region(db.DBox(h, h, SIDE - h, SIDE - h).to_itype(d.layout.dbu))
+        half = HALF[name]
+        band = db.Region(db.DBox(-half, -half, SIDE + half, SIDE + half).to_itype(drawing.layout.dbu))
+        band -= db.Region(db.DBox(half, half, SIDE - half, SIDE - half).to_itype(drawing.layout.dbu))
         if name in remove_layers:
-            band -= db.Region(remove.to_itype(d.layout.dbu))
-        d.shapes(cell, name).insert(band)
+            band -= db.Region(remove.to_itype(drawing.layout.dbu))
+        drawing.shapes(cell, name).insert(band)
     for contact in ("licon", "mcon"):
         for side in ("bottom", "top", "left", "right"):
-            centres = row_centres(d.kit, contact, rows.get((contact, side)))
+            centres = row_centres(drawing.kit, contact, rows.get((contact, side)))
             if side in ("left", "right"):
                 centres = [c for c in centres if 1e-9 < c < SIDE - 1e-9]
             for c in centres:
                 x, y = {"bottom": (c, 0.0), "top": (c, SIDE), "left": (0.0, c), "right": (SIDE, c)}[side]
                 if contact in remove_layers and remove.contains(db.DPoint(x, y)):
                     continue
-                d.cut(cell, contact, x, y)
+                drawing.cut(cell, contact, x, y)
     if bar:
-        d.box(cell, "met1", 0.0, SIDE / 2 - 0.15, SIDE, SIDE / 2 + 0.15)
+        drawing.box(cell, "met1", 0.0, SIDE / 2 - 0.15, SIDE, SIDE / 2 + 0.15)
 
 
 RING_AT = db.DTrans(-SIDE / 2 + 0.3, -SIDE / 2 + 0.1)
 
 
 def write_ring(kit, tmp_path, kind="p", content_at=(0.0, 0.0), places=1, nested=False, **options):
-    """nested: the top cell places a wrapper cell (moved by (1, 2)) that places the ring."""
-    d = Drawing(kit)
-    top = d.cell("guarded")
-    ring = d.cell("guarded_ring")
-    draw_ring(d, ring, kind=kind, **options)
+    drawing = Drawing(kit)
+    top = drawing.cell("guarded")
+    ring = drawing.cell("guarded_ring")
+    draw_ring(drawing, ring, kind=kind, **options)
     holder, at = top, RING_AT
     if nested:
-        holder = d.cell("guarded_wrapper")
+        # The wrapper is moved by (1, 2) and the ring back by the same, to keep the ring in place.
+        holder = drawing.cell("guarded_wrapper")
         top.insert(db.DCellInstArray(holder.cell_index(), db.DTrans(1.0, 2.0)))
         at = db.DTrans(-1.0, -2.0) * RING_AT
     for k in range(places):
         holder.insert(db.DCellInstArray(ring.cell_index(), db.DTrans(0.0, 20.0 * k) * at))
     x, y = content_at
-    d.box(top, "diff", x - 1.0, y - 0.5, x + 1.0, y + 0.5)
-    d.box(top, "poly", x - 0.075, y - 0.7, x + 0.075, y + 0.7)
-    # a strap from the device to the ring's met1, drawn in the top cell as the dummies' straps are
-    d.box(top, "met1", -0.15, 0.8, 0.15, SIDE / 2 + 0.1 + 0.05)
-    return d.write(tmp_path / "guarded.gds")
+    drawing.box(top, "diff", x - 1.0, y - 0.5, x + 1.0, y + 0.5)
+    drawing.box(top, "poly", x - 0.075, y - 0.7, x + 0.075, y + 0.7)
+    # met1 strap from the device to the ring, drawn in the top cell
+    drawing.box(top, "met1", -0.15, 0.8, 0.15, SIDE / 2 + 0.1 + 0.05)
+    return drawing.write(tmp_path / "guarded.gds")
 
 
 # ---------------------------------------------------------------------------------------------
@@ -301,7 +293,7 @@ def test_one_finger_moved_fails(kit, tmp_path):
 
 @pytest.mark.parametrize("moved, other", [("g1", "g2"), ("g2", "g1")])
 def test_either_group_displaced_fails(kit, tmp_path, moved, other):
-    index = 0 if moved == "g1" else 1  # pattern ABBA: index 0 is an A finger, index 1 a B finger
+    index = 0 if moved == "g1" else 1  # in ABBA, index 0 is an A finger and index 1 a B finger
     path = write_array(kit, tmp_path, shift={(0, index): 0.3})
     result = check_centroid(path, "array", ["g1", "g2"], kit)
     assert not result.ok
@@ -318,7 +310,7 @@ def test_groups_apart_in_y_fail(kit, tmp_path):
     assert result.figures["groups"]["g1"]["offset"] == pytest.approx((0.0, -1.0))
 
 
-# moving one of the four fingers of g1 by s moves g1 by s/4 and the array by s/8: offset s/8
+# One g1 finger moved by s shifts g1 by s/4 and the array by s/8, which leaves an offset of s/8.
 @pytest.mark.parametrize("move, ok", [(0.039, True), (0.040, True), (0.041, False)])
 def test_one_grid_step_is_the_limit(kit, tmp_path, move, ok):
     path = write_array(kit, tmp_path, shift={(1, 1): move})
@@ -328,7 +320,7 @@ def test_one_grid_step_is_the_limit(kit, tmp_path, move, ok):
 
 
 def test_drain_grouping(kit, tmp_path):
-    # A between d1 and s, B between s and d2, B, A: ABBA on one shared gate net g
+    # fingers group as ABBA, all on gate net g
     path = write_drain_row(kit, tmp_path, ["d1", "s", "d2", "s", "d1"])
     result = check_centroid(path, "mirror", ["d1", "d2"], kit, terminal="drain")
     assert result.ok, result.messages
@@ -353,14 +345,14 @@ def test_gate_grouping_sees_one_net_in_the_mirror(kit, tmp_path):
 
 @pytest.mark.parametrize("metal", ["li1", "met2", "met3", "met4", "met5"])
 def test_labels_through_the_via_stack(kit, tmp_path, metal):
-    # li1 is below the buses: the stack from met1 does not reach it, so that label is left floating
+    # The via stack starts at met1, so an li1 label gets a pad of its own that reaches no gate.
     if metal == "li1":
-        d = Drawing(kit)
-        draw_array(d, "array")
-        top = d.cell("array")
-        d.label(top, "li1", "g3", 0.0, 1.2)
-        d.square(top, "li1", 0.0, 1.2, 0.33)  # li1 with no licon: a net without gates
-        result = check_centroid(d.write(tmp_path / "a.gds"), "array", ["g1", "g2", "g3"], kit)
+        drawing = Drawing(kit)
+        draw_array(drawing, "array")
+        top = drawing.cell("array")
+        drawing.label(top, "li1", "g3", 0.0, 1.2)
+        drawing.square(top, "li1", 0.0, 1.2, 0.33)  # no licon under it
+        result = check_centroid(drawing.write(tmp_path / "a.gds"), "array", ["g1", "g2", "g3"], kit)
         assert result.messages == ["net g3 has no gates (no gate poly on it)"]
         return
     result = check_centroid(write_array(kit, tmp_path, label_metal=metal), "array", ["g1", "g2"], kit)
@@ -380,7 +372,7 @@ def test_hierarchy_does_not_matter(kit, tmp_path):
     deep = check_centroid(write_array(kit, tmp_path, name="deep", hier=True), "deep", ["g1", "g2"], kit)
     assert deep.ok, deep.messages
     assert deep.figures["groups"]["g1"]["gates"] == 4
-    # rotated by 90 degrees and mirrored: (x, y) -> (y, x), then moved by (10, -4)
+    # rotated 90 degrees and mirrored, (x, y) becomes (y, x), then moved by (10, -4)
     x, y = flat.figures["array"]["centroid"]
     assert deep.figures["array"]["centroid"] == pytest.approx((y + 10.0, x - 4.0))
     moved = check_centroid(
@@ -400,20 +392,20 @@ def test_unknown_net_and_shorted_nets_fail(kit, tmp_path):
 
 
 def test_one_name_on_two_nets_fails(kit, tmp_path):
-    d = Drawing(kit)
-    top = draw_array(d, "array")
-    d.label(top, "met1", "g1", -1.0, bus_y(0, 1))  # g1 written on the g2 bus too
-    result = check_centroid(d.write(tmp_path / "a.gds"), "array", ["g1", "g2"], kit)
+    drawing = Drawing(kit)
+    top = draw_array(drawing, "array")
+    drawing.label(top, "met1", "g1", -1.0, bus_y(0, 1))  # g1 written on the g2 bus too
+    result = check_centroid(drawing.write(tmp_path / "a.gds"), "array", ["g1", "g2"], kit)
     assert not result.ok
     assert any(m.startswith("label g1 names 2 separate nets") for m in result.messages)
 
 
 @pytest.mark.parametrize("above, ok", [(0.151, False), (0.15, True)])
 def test_label_on_the_edge_of_its_metal_counts(kit, tmp_path, above, ok):
-    d = Drawing(kit)
-    top = draw_array(d, "array", nets=("g1", "x"))
-    d.label(top, "met1", "g2", PITCH * 5 + 1.0, bus_y(0, 1) + above)  # the g2 bus's top edge, or just above
-    result = check_centroid(d.write(tmp_path / "a.gds"), "array", ["g1", "g2"], kit)
+    drawing = Drawing(kit)
+    top = draw_array(drawing, "array", nets=("g1", "x"))
+    drawing.label(top, "met1", "g2", PITCH * 5 + 1.0, bus_y(0, 1) + above)  # the g2 bus's top edge, or just above
+    result = check_centroid(drawing.write(tmp_path / "a.gds"), "array", ["g1", "g2"], kit)
     assert result.ok is ok, result.messages
     if not ok:
         assert result.messages == ["label g2 at (7, -1.499) on met1 is over no met1 shape"]
@@ -460,7 +452,7 @@ def test_ring_with_a_side_segment_deleted_fails(kit, tmp_path):
     assert not result.ok
     for name in ("tap", "li1", "met1"):
         assert any(m.startswith(f"{name}: the ring") and "not closed" in m for m in result.messages)
-    # with no closed ring on any layer the contact rows have no frame to be measured in
+    # no frame left for the contact rows
     assert "licon: rows not checked, no closed ring on tap, li1, met1 to measure them by" in result.messages
 
 
@@ -494,7 +486,7 @@ def test_contact_row_gap_limit(kit, tmp_path, contact, over, ok):
 @pytest.mark.parametrize("contact", ["licon", "mcon"])
 @pytest.mark.parametrize("over, ok", [(0.01, False), (-0.01, True)])
 def test_contact_row_corner_limit(kit, tmp_path, contact, over, ok):
-    # the end gap runs from the outer edge of the ring to the first contact's near edge
+    # end gap from the ring's outer edge to the contact's near edge
     size = kit.cuts[contact]["size"]
     half = HALF[ROW_LAYERS[contact]]
     start = 2 * pitch(kit, contact) + over - half + size / 2
@@ -527,9 +519,9 @@ def test_ring_placed_twice_or_never_fails(kit, tmp_path):
 
 
 def test_ring_as_the_top_cell(kit, tmp_path):
-    d = Drawing(kit)
-    draw_ring(d, d.cell("lonely"))
-    path = d.write(tmp_path / "lonely.gds")
+    drawing = Drawing(kit)
+    draw_ring(drawing, drawing.cell("lonely"))
+    path = drawing.write(tmp_path / "lonely.gds")
     result = check_ring(path, "lonely", "lonely", kit)
     assert result.ok, result.messages
     assert result.figures["content"] is None
@@ -563,9 +555,9 @@ def test_unreadable_input_raises(kit, tmp_path, case):
 
 
 def test_no_gates_unknown_ring_cell_and_bad_arguments_raise(kit, tmp_path):
-    d = Drawing(kit)
-    d.box(d.cell("empty"), "met1", 0, 0, 1, 1)
-    path = d.write(tmp_path / "empty.gds")
+    drawing = Drawing(kit)
+    drawing.box(drawing.cell("empty"), "met1", 0, 0, 1, 1)
+    path = drawing.write(tmp_path / "empty.gds")
     with pytest.raises(GeometryError, match="no gates"):
         check_centroid(path, "empty", ["g1", "g2"], kit)
     ring = write_ring(kit, tmp_path)

@@ -1,0 +1,8 @@
+mostrix
+=======
+
+.. toctree::
+   :maxdepth: 1
+
+   primitives
+   design_review
