@@ -19,7 +19,7 @@ def _tcl_value(value):
 
 def device_script(kit, devices):
     """Tcl that draws each device into a wrapper cell and writes it to NAME.gds."""
-    lines = ["drc off", "snap internal"]
+    lines = ["drc off"]
     for name, (device, params) in devices.items():
         arguments = " ".join(f"{key} {_tcl_value(value)}" for key, value in params.items())
         lines += [
@@ -45,7 +45,7 @@ def generate(kit, devices, run_dir):
     script = run_dir / "devices.tcl"
     script.write_text(device_script(kit, devices))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), script.name]
-    result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(command, cwd=run_dir, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
     (run_dir / "magic.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "MOSTRIX_FAIL" in result.stderr:
         raise MagicError(f"Magic failed in {run_dir} (see magic.out)")
