@@ -65,7 +65,7 @@ def _row_features(kit, row):
     features = {"fingers": [], "strips": [(b.center().x * dbu, b.left * dbu, b.right * dbu) for b in strips]}
     for x in fingers:
         pad = min(pads, key=lambda box: abs(box.center().x - x))
-        features["fingers"].append({"x": x * dbu, "pad": (pad.left * dbu, pad.bottom * dbu, pad.right * dbu, pad.top * dbu)})
+        features["fingers"].append({"pad": (pad.left * dbu, pad.bottom * dbu, pad.right * dbu, pad.top * dbu)})
     features["diff_top"] = diff.top * dbu
     features["half_width"] = row.bbox().right * dbu
     return features
@@ -78,11 +78,14 @@ def draw(kit, layout, name, w, l, fingers, rows, run_dir):
     params = {"w": w, "l": l, "nf": row_fingers, "guard": 0, "topc": 1, "botc": 1, "full_metal": 1}
     gds = magic.generate(kit, {f"{name}_dev": (kit.devices["nfet"], params)}, run_dir)
     row = read_cell(layout, gds[f"{name}_dev"], f"{name}_dev", f"{name}_row", centre_on=layout.layer(*kit.layer("diff")))
-    feat = _row_features(kit, row)
+    features = _row_features(kit, row)
 
     top = layout.create_cell(name)
     canvas = Canvas(kit, layout, top)
-    pad_far = max(f["pad"][3] for f in feat["fingers"])
+    pad_far = max(f["pad"][3] for f in features["fingers"])
+    via1 = kit.cuts["via1"]
+    pad = via1["size"] + 2 * via1["above"]
+    half_via = pad / 2
 
     # row centres, so that the middle channel holds four gate buses
     gap = BUS_SPACE
@@ -96,7 +99,7 @@ def draw(kit, layout, name, w, l, fingers, rows, run_dir):
 
     # connector x positions, inner to outer; the right side swaps each pair, so that
     # d1 and d2 (g1 and g2) each have one inner and one outer connector
-    left_edge = -feat["half_width"] - RING_CLEARANCE
+    left_edge = -features["half_width"] - RING_CLEARANCE
     order = ("s", "d1", "d2", "g1", "g2")
     mirrored = {"s": "s", "d1": "d2", "d2": "d1", "g1": "g2", "g2": "g1"}
     slots = []
@@ -113,9 +116,9 @@ def draw(kit, layout, name, w, l, fingers, rows, run_dir):
 
     for y0, sign, devices in rows_drawn:
         canvas.place(row, 0.0, y0, mirror=sign < 0)
-        near_dev = devices[0]
+        near_device = devices[0]
 
-        def gy(local):
+        def to_global(local):
             return y0 + sign * local
 
         # gate buses, outer channel and this row's half of the middle channel
@@ -127,48 +130,47 @@ def draw(kit, layout, name, w, l, fingers, rows, run_dir):
             ("outer", True): outer_near, ("outer", False): outer_far,
             ("inner", True): inner_near, ("inner", False): inner_far,
         }
-        for (side, near), local in bus_y.items():
-            device = near_dev if near else swap[near_dev]
-            buses[gate_net[device]].append((gy(local), GATE_BUS))
+        for (_, near), local in bus_y.items():
+            device = near_device if near else swap[near_device]
+            buses[gate_net[device]].append((to_global(local), GATE_BUS))
 
         # source and drain buses over the fingers
         pitch = w / 3
-        sd_local = {"near": pitch, "s": 0.0, "far": -pitch}
-        buses[drain_net[near_dev]].append((gy(sd_local["near"]), SD_BUS))
-        buses["s"].append((gy(0.0), SD_BUS))
-        buses[drain_net[swap[near_dev]]].append((gy(sd_local["far"]), SD_BUS))
+        sd_offset = {"near": pitch, "s": 0.0, "far": -pitch}
+        buses[drain_net[near_device]].append((to_global(sd_offset["near"]), SD_BUS))
+        buses["s"].append((to_global(0.0), SD_BUS))
+        buses[drain_net[swap[near_device]]].append((to_global(sd_offset["far"]), SD_BUS))
 
         # gate stubs from each pad to its bus
-        for index, finger in enumerate(feat["fingers"]):
+        for index, finger in enumerate(features["fingers"]):
             px0, py0, px1, py1 = finger["pad"]
             cx = (px0 + px1) / 2
             outer = py0 > 0
             if index in (0, row_fingers - 1):
                 # dummy: gate joined to its outer strip, so gate, source and drain are all s
-                strip = feat["strips"][0 if index == 0 else -1]
-                edge = -feat["diff_top"] if py0 < 0 else feat["diff_top"]
-                canvas.rect("met1", strip[1], gy(edge), strip[2], gy(py0 if py0 < 0 else py1))
+                strip = features["strips"][0 if index == 0 else -1]
+                edge = -features["diff_top"] if py0 < 0 else features["diff_top"]
+                canvas.rect("met1", strip[1], to_global(edge), strip[2], to_global(py0 if py0 < 0 else py1))
                 continue
             unit = (index - 1) // 2
             device = devices[unit]
-            near = device == near_dev
+            near = device == near_device
             local = bus_y[("outer" if outer else "inner", near)]
-            half_via = kit.cuts["via1"]["size"] / 2 + kit.cuts["via1"]["above"]
             stub_end = local + half_via if outer else local - half_via
             start = py0 if outer else py1
-            canvas.rect("met1", cx - 0.16, gy(start), cx + 0.16, gy(stub_end))
-            canvas.via("met1", "met2", cx - 0.16, gy(local - GATE_BUS / 2), cx + 0.16, gy(local + GATE_BUS / 2))
+            canvas.rect("met1", cx - pad / 2, to_global(start), cx + pad / 2, to_global(stub_end))
+            canvas.via("met1", "met2", cx - pad / 2, to_global(local - GATE_BUS / 2), cx + pad / 2, to_global(local + GATE_BUS / 2))
 
         # vias from each strip to its bus
-        for index, (sx, _, _) in enumerate(feat["strips"]):
+        for index, (sx, _, _) in enumerate(features["strips"]):
             if index % 2 == 1 or index in (0, row_fingers):
-                local = sd_local["s"]
+                local = sd_offset["s"]
             else:
                 unit = (index - 2) // 2
-                local = sd_local["near"] if devices[unit] == near_dev else sd_local["far"]
-            ya, yb = gy(local - SD_BUS / 2), gy(local + SD_BUS / 2)
-            canvas.rect("met1", sx - 0.16, ya, sx + 0.16, yb)
-            canvas.via("met1", "met2", sx - 0.16, ya, sx + 0.16, yb)
+                local = sd_offset["near"] if devices[unit] == near_device else sd_offset["far"]
+            ya, yb = to_global(local - SD_BUS / 2), to_global(local + SD_BUS / 2)
+            canvas.rect("met1", sx - pad / 2, ya, sx + pad / 2, yb)
+            canvas.via("met1", "met2", sx - pad / 2, ya, sx + pad / 2, yb)
 
     # every bus runs the full width, so that d1 and d2 (g1 and g2) see equal lengths
     for net, entries in buses.items():
