@@ -89,13 +89,21 @@ The ring generator draws a closed tap ring around any box, with tap, li1 and
 met1 on the same footprint, licon and mcon rows on every side, and the implant
 grown over the tap. A p-tap ring sits in the substrate. An n-tap ring also gets
 n-well, either as a ring at least 0.84 um wide or over the whole enclosed area
-for PMOS content. The signed-off cell guard_ring is a p-tap ring 0.42 um wide
-around an empty 6 x 6 um area, labelled b.
+for PMOS content. The ring can be drawn around a box or around the bounding
+box of a content cell at a given clearance. The signed-off cell guard_ring is a
+p-tap ring 0.42 um wide around an empty 6 x 6 um area, labelled b.
+
+The n-tap variants are not signed off yet. Both (a well ring and a full well,
+around an 8 x 5 um area) were clean in a scratch ``signoff run --only drc`` of
+the kit's KLayout deck and Magic's full rules, at the commit that added
+draw_around.
 
 The geometry check (mostrix/geometry.py) reads the ring back from the GDS. Tap,
 li1 and met1 must each merge to one polygon with one hole that encloses the
 content, and the contact rows must span every side with no gap over two
-pitches.
+pitches. Its centroid check traces the gate nets from the labels and fails a
+gate whose poly reaches no labelled net, so a device that has lost its wiring
+can't leave a smaller group that still looks centred.
 
 Sign-off figures
 ----------------

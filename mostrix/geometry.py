@@ -252,6 +252,15 @@ def check_centroid(gds_path, cell, nets, kit, terminal="gate"):
             beside = (db.Region(gate).sized(step) - db.Region(gate)) & near
             gate_nets.append({traced.net_at("sd", _interior_point(p)) for p in beside.each()} - {None})
 
+    # a gate whose poly reaches no labelled net floats
+    labelled = {net for _, _, _, net in traced.labels() if net is not None}
+    floating = [gate for gate in gates if traced.net_at("poly", _interior_point(gate)) not in labelled]
+    if floating:
+        where = db.Box()
+        for gate in floating:
+            where += gate.bbox()
+        messages.append(f"{len(floating)} of {len(gates)} gates float, their poly reaching no labelled net (within {_box(where, dbu)})")
+
     groups = {name: [] for name in names}
     for index, member_of in enumerate(gate_nets):
         owners = [name for name in names if name in group_net and group_net[name] in member_of]

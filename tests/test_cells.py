@@ -99,3 +99,39 @@ def test_guard_ring_refuses_bad_input(kit, inner, width, kind, message):
 def test_guard_ring_refuses_bad_well(kit):
     with pytest.raises(LayoutError, match="must be 'ring' or 'full'"):
         guard_ring.draw(kit, db.Layout(), "ring", (0, 0, 6, 6), 0.42, "n", "half")
+
+
+def test_ring_around_content(kit, tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    content = layout.create_cell("content")
+    content.shapes(layout.layer(*kit.layer("diff"))).insert(db.DBox(0, 0, 3, 2))
+    content.shapes(layout.layer(*kit.layer("poly"))).insert(db.DBox(1.4, -0.2, 1.55, 2.2))
+    top = layout.create_cell("top")
+    top.insert(db.DCellInstArray(content.cell_index(), db.DTrans()))
+    ring = guard_ring.draw_around(kit, layout, "top_ring", content, 0.5)
+    top.insert(db.DCellInstArray(ring.cell_index(), db.DTrans()))
+    path = tmp_path / "top.gds"
+    layout.write(str(path))
+    assert geometry.check_ring(path, "top", "top_ring", kit).ok
+
+
+def test_ring_around_nothing_is_refused(kit):
+    layout = db.Layout()
+    with pytest.raises(LayoutError, match="is empty"):
+        guard_ring.draw_around(kit, layout, "ring", layout.create_cell("empty"), 0.5)
+
+
+def test_moved_row_breaks_the_real_pair(kit, tmp_path):
+    path, _ = build_cell(kit, "cross_pair", tmp_path / "gds", tmp_path / "runs")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("cross_pair")
+    row = next(instance for instance in top.each_inst() if instance.cell.name == "cross_pair_row")
+    row.transform(db.DTrans(0.5, 0.0))
+    moved = tmp_path / "moved.gds"
+    layout.write(str(moved))
+    result = geometry.check_centroid(moved, "cross_pair", ["g1", "g2"], kit)
+    # the moved row leaves its gate stubs behind, so most of its ten gates float
+    assert not result.ok
+    assert any("of 20 gates float" in message for message in result.messages)

@@ -291,6 +291,28 @@ def test_one_finger_moved_fails(kit, tmp_path):
     assert any("group g2" in m and "in x" in m for m in result.messages)
 
 
+def test_a_floating_gate_fails(kit, tmp_path):
+    path = write_array(kit, tmp_path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("array")
+    licon = layout.layer(*kit.layer("licon"))
+    poly = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("poly"))))
+    diff = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("diff"))))
+    # cut the gate contacts of the finger whose gate lies furthest left
+    gate = min((diff & poly).merged().each(), key=lambda polygon: polygon.bbox().left)
+    finger = next(p for p in poly.merged().each() if p.bbox().overlaps(gate.bbox()))
+    doomed = [shape for shape in top.shapes(licon).each() if shape.bbox().overlaps(finger.bbox())]
+    assert doomed
+    for shape in doomed:
+        top.shapes(licon).erase(shape)
+    cut = tmp_path / "cut.gds"
+    layout.write(str(cut))
+    result = check_centroid(cut, "array", ["g1", "g2"], kit)
+    assert not result.ok
+    assert any("1 of 12 gates float" in m for m in result.messages)
+
+
 @pytest.mark.parametrize("moved, other", [("g1", "g2"), ("g2", "g1")])
 def test_either_group_displaced_fails(kit, tmp_path, moved, other):
     index = 0 if moved == "g1" else 1  # in ABBA, index 0 is an A finger and index 1 a B finger

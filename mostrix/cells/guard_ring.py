@@ -92,6 +92,15 @@ def draw(kit, layout, name, inner, width=0.42, kind="p", well="ring"):
     return cell
 
 
+def draw_around(kit, layout, name, content, clearance, width=0.42, kind="p", well="ring"):
+    """A ring at CLEARANCE um outside the bounding box of the cell CONTENT."""
+    box = content.dbbox()
+    if box.empty():
+        raise LayoutError(f"cell {content.name} is empty, so there is nothing to put a ring around")
+    inner = (box.left - clearance, box.bottom - clearance, box.right + clearance, box.top + clearance)
+    return draw(kit, layout, name, tuple(kit.snap(value) for value in inner), width, kind, well)
+
+
 def build(kit, layout, name="guard_ring", inner=None, width=None, kind=None):
     """The signed-off ring on its own, a p-tap ring around an empty area labelled as port b."""
     inner = inner or SIGNED_OFF["inner"]
