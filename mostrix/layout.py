@@ -63,16 +63,6 @@ class Canvas:
             raise LayoutError(f"{lower} and {upper} are not adjacent wiring layers")
         return self.cuts(self.kit.cut_below[upper], x0, y0, x1, y1)
 
-    def stack(self, lower, upper, x0, y0, x1, y1):
-        """Pads and cuts from one wiring layer up to another over the same box."""
-        metals = self.kit.metals
-        low, high = metals.index(lower), metals.index(upper)
-        for level in range(low, high):
-            if level > low:
-                self.rect(metals[level], x0, y0, x1, y1)
-            self.via(metals[level], metals[level + 1], x0, y0, x1, y1)
-        self.rect(upper, x0, y0, x1, y1)
-
     def pin(self, metal, text, x0, y0, x1, y1):
         """A port: pin shape and label on the metal's own layers, in this cell."""
         self.rect(f"{metal}_pin", x0, y0, x1, y1)

@@ -90,6 +90,7 @@ def test_n_ring_in_nwell(kit, tmp_path):
     ((0, 0, 6, 6), 0.40, "p", "under 0.410 um"),
     ((0, 0, 0.25, 6), 0.42, "p", "hole 0.250 x 6.000 um"),
     ((0, 0, 6, 6), 0.42, "x", "must be 'p' or 'n'"),
+    ((0, 0, 6, 0.4), 0.42, "p", "left side of the ring has no room for a contact"),
 ])
 def test_guard_ring_refuses_bad_input(kit, inner, width, kind, message):
     with pytest.raises(LayoutError, match=message):

@@ -46,10 +46,10 @@ def _contact_row(canvas, side, box, width):
         start, stop, across = x0 + end, x1 - end, (y0 + y1) / 2
     else:
         # keep clear of the corner contacts of the bottom and top rows
-        start, stop, across = y0 - width / 2 + size / 2 + pitch - size / 2, y1 + width / 2 - size / 2 - pitch + size / 2, (x0 + x1) / 2
+        start, stop, across = y0 - width / 2 + pitch, y1 + width / 2 - pitch, (x0 + x1) / 2
     count = int((stop - start - size) / pitch + 1e-9) + 1
     if count < 1:
-        return
+        raise LayoutError(f"the {side} side of the ring has no room for a contact")
     offset = kit.snap(start + (stop - start - size - (count - 1) * pitch) / 2)
     for index in range(count):
         along = offset + index * pitch
