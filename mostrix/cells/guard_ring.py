@@ -1,5 +1,7 @@
 """Closed tap ring with licon and mcon rows, li1 and met1, around any box."""
 
+import math
+
 import klayout.db as db
 
 from mostrix.layout import Canvas, LayoutError
@@ -47,7 +49,7 @@ def _contact_row(canvas, side, box, width):
     else:
         # keep clear of the corner contacts of the bottom and top rows
         start, stop, across = y0 - width / 2 + pitch, y1 + width / 2 - pitch, (x0 + x1) / 2
-    count = int((stop - start - size) / pitch + 1e-9) + 1
+    count = math.floor((stop - start - size) / pitch + 1e-9) + 1
     if count < 1:
         raise LayoutError(f"the {side} side of the ring has no room for a contact")
     offset = kit.snap(start + (stop - start - size - (count - 1) * pitch) / 2)
