@@ -8,12 +8,12 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
 PAIRS := cross_pair cross_pair_l050 cross_pair_l025 cross_pair_min cross_pair_max
-NMIRRORS := mirror mirror_min mirror_wide
-PMIRRORS := mirror_p mirror_max
+NMIRRORS := mirror mirror_min mirror_wide mirror_long
+PMIRRORS := mirror_p mirror_max mirror_long_p
 RESISTORS := poly_resistor poly_resistor_min poly_resistor_max poly_resistor_xhigh poly_resistor_xhigh_max
 CAPACITORS := mim_cap mim_cap_min mim_cap_max mim_cap_oblong
 UNITS := bank_unit bank_unit_min bank_unit_max
-TRANSFORMERS := transformer transformer_min transformer_max transformer_lead31 transformer_lo
+TRANSFORMERS := transformer transformer_min transformer_max transformer_lead31 transformer_lo transformer_buf
 CELLS := $(PAIRS) guard_ring guard_ring_nwell guard_ring_double $(NMIRRORS) $(PMIRRORS) $(RESISTORS) $(CAPACITORS) $(UNITS) $(TRANSFORMERS)
 BENCHES := mirror pair bank
 LO_CELLS := lo_core

@@ -228,13 +228,13 @@ ring and a pfet mirror in an n-tap ring over a full n-well, and the ring is b.
      - 2 to 16, a multiple of twice the rows
      - whole units of the reference in each row
    * - ratio N
-     - 1 to 8
-     -
+     - 1 to 40
+     - the buffer's tail, 1 mA from 25 uA
    * - rows
      - 1 or 2
      -
    * - units in a row
-     - at most 16, and the reference and output counts not both odd
+     - at most 41, and the reference and output counts not both odd
      - the size signed off; an odd pair has no palindrome
 
 The first signed-off cell mirror is an nfet 1:4 mirror of 4 reference fingers
@@ -261,6 +261,16 @@ known error. A current-controlled source beside the output device sets the
 ratio to 1.019, 1.021 and 0.979 times four, and the bench must print 1.9, 2.1
 and 2.1 %. A series source of +2 and -2 mV on one gate of the pair must read
 back as +2 and -2 mV.
+
+The high ratios are there for the buffer, whose tail of 0.8 to 1 mA is
+mirrored from a 25 uA share of the block's 50 uA reference (N = 32 to 40).
+From N = 20 on, two reference units would need 42 units in a row, so the
+reference is one unit per row (2 fingers in one row or 4 in two) and the
+output count must be even. Odd ratios above 19 are refused for that reason.
+At N = 40 a row holds the reference unit in the middle of 40 output units, 41
+in all. Both long ends are signed off, as mirror_long (nfet, 5 x 0.5 um,
+76.79 x 10.87 um) and mirror_long_p (pfet, 2.34 x 0.15 um in two rows,
+51.04 x 14.79 um).
 
 poly_resistor
 -------------
@@ -702,6 +712,14 @@ schematic in LVS:
      - nfet 1:1, 2.34 x 0.5 um, 16 fingers, 1 row
      - 306.15
      - 47.3
+   * - mirror_long
+     - nfet 1:40, 5 x 0.5 um, 2 fingers, 1 row
+     - 834.71
+     - 134.1
+   * - mirror_long_p
+     - pfet 1:40, 2.34 x 0.15 um, 4 fingers, 2 rows
+     - 754.88
+     - 277.3
    * - poly_resistor
      - high, 2.85 x 3.13 um, 2 segments
      - 84.79

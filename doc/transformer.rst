@@ -89,12 +89,19 @@ the port a little, because the tap's met5 must still cover the 4 um2 of m5.4.
      - 2 turns of 12 um at 2 um
      - 400, 7.6, 27.6
      - 187575
+   * - transformer_buf
+     - 3 turns of 8 um at 2 um
+     - 4 turns of 6 um at 2 um
+     - 250, 6, 15.6
+     - 77679
 
-All five are clean in DRC and match their schematics, four
+All six are clean in DRC and match their schematics, four
 sky130_fd_pr__res_generic_m5 elements, in LVS. signoff's LVS does not compare
 resistor bodies, so tests/test_transformer.py holds each extracted marker's
 width and length. transformer_lo is the oscillator's transformer, which the
-sizing study chose (the document Sizing of the oscillator core). transformer_lead31 is transformer_max with a 31 um lead. It
+sizing study chose (the document Sizing of the oscillator core), and
+transformer_buf is the buffer's transformer. transformer_lead31 is
+transformer_max with a 31 um lead. It
 holds the tap's landing, because a tap that climbed to met5 a width and a half
 short of its port (as the first generator drew it) comes 1 um from ring 0 there.
 
@@ -266,6 +273,95 @@ self inductances. The sizing study must show that its rows hold for km within
 0.03 of this figure. No patterned ground shield is drawn under the windings,
 and the model has no substrate resistance, so eddy-current loss in the
 substrate is not in its Q.
+
+Figures of the buffer's transformer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell transformer_buf has a 3-turn secondary of 8 um at 2 um spacing, 250 um
+across, around a 4-turn primary of 6 um at 2 um, 182 um across. By the
+partial-inductance sums Lp is 4.530 nH, Ls 4.365 nH and km 0.434 (make models
+prints them), and the two windings are nearly equal. Because the buffer works
+from 1.5 to 7 GHz, the model is held to the filament solution over that band
+and not only at f0 and 3 f0. As in the model's own fit, the filament figure is
+the partial sums moved by the filament solution's shift from DC at that
+frequency.
+
+.. list-table:: transformer_buf over the buffer's band, model (filament solution), from ``python -m pytest -s tests/test_transformer_model.py -k buffer``
+   :header-rows: 1
+
+   * - frequency
+     - Lp (nH)
+     - Ls (nH)
+     - km
+   * - 1.5 GHz
+     - 4.5238 (4.5240)
+     - 4.3567 (4.3566)
+     - 0.4349 (0.4349)
+   * - 3 GHz
+     - 4.5087 (4.5087)
+     - 4.3383 (4.3381)
+     - 0.4377 (0.4378)
+   * - 4.5 GHz
+     - 4.4917 (4.4915)
+     - 4.3193 (4.3190)
+     - 0.4408 (0.4408)
+   * - 5.7 GHz
+     - 4.4791 (4.4791)
+     - 4.3059 (4.3060)
+     - 0.4430 (0.4430)
+   * - 7 GHz
+     - 4.4671 (4.4676)
+     - 4.2937 (4.2942)
+     - 0.4450 (0.4449)
+
+test_buffer_model_holds_the_filament_solution asks for L within 3% and km
+within 0.01, and the model meets both within 0.02% and 0.0001. Note that the
+filaments are sized for the skin depth at 3 f0 (1.24 um of met5), a little
+over the 1.12 um at 7 GHz. km at 3 f0 lies 0.009 above the sums at DC, inside
+the 0.01 of test_km_stays_near_the_sums_at_dc, but at 7 GHz it is 0.011 above.
+
+Self-resonance is found by driving one winding across its terminals in
+ngspice, on the written model with the kit's tt models, with the other winding
+open. Each terminal carries a sixth of its winding's capacitance to substrate
+and a sixth of the capacitance between the windings, so (C_sub + C_between) / 12
+lies across the winding. The centre tap's two thirds carry no differential
+voltage and add nothing. With the partial sums this puts the primary alone at
+16.69 GHz and the secondary alone at 15.56 GHz. The open winding still closes
+through its own capacitance, though, and in this cell the two resonate close
+together and split into two modes coupled by km. Both windings then peak at
+the lower mode, 13.50 GHz, which the lossless pair gives by hand as 13.42 GHz.
+The single-winding figure holds in the transformer cell, where the primary
+resonates far above the secondary.
+
+.. list-table:: Self-resonance of transformer_buf, from ``python -m pytest -s tests/test_transformer_model.py -k buffer``
+   :header-rows: 1
+
+   * - figure
+     - primary
+     - secondary
+   * - C across the winding, (C_sub + C_between) / 12
+     - 20.07 fF
+     - 23.96 fF
+   * - self-resonance of the winding alone, by hand
+     - 16.69 GHz
+     - 15.56 GHz
+   * - lower mode of the coupled pair, by hand
+     - 13.42 GHz
+     - 13.42 GHz
+   * - peak of the impedance across the winding, ngspice
+     - 13.50 GHz
+     - 13.50 GHz
+   * - L across the winding at 3 f0 with the capacitance, ngspice (by hand)
+     - 5.228 nH (5.228 nH)
+     - 5.104 nH (5.104 nH)
+
+test_buffer_self_resonance_of_coupled_windings holds the ngspice peak within
+3% of the coupled figure and at least 9.95 GHz (1.5 times 6.63 GHz), and the L
+at 3 f0 within 1% of the hand figure from the model's 2 x 2 winding matrix. A
+doubled capacitance moves the peak by sqrt 2, and with every capacitor of the
+written model doubled the peak falls to 9.53 GHz, outside both bounds. The
+single-winding figure stays in the tests as a known miss
+(test_buffer_self_resonance_of_one_winding).
 
 Inductance
 ~~~~~~~~~~
@@ -521,6 +617,10 @@ the nearest met5 edge in front, as Magic's does.
      - 282.0 (281.5)
      - 521.3 (520.7)
      - 152.9 (152.9)
+   * - transformer_buf
+     - 179.8 (179.4)
+     - 226.4 (225.9)
+     - 61.0 (61.0)
    * - transformer_min
      - 15.6 (15.3)
      - 16.5 (16.3)

@@ -244,9 +244,9 @@ def test_mirror_pattern_interleaves_the_reference():
     ({"fingers": 18, "rows": 1, "ratio": 1}, "must be from 2 to 16"),
     ({"fingers": 2, "rows": 2}, "a multiple of 4"),
     ({"fingers": 0}, "must be from 2 to 16"),
-    ({"ratio": 0}, "from 1 to 8"),
-    ({"ratio": 9, "fingers": 4, "rows": 2}, "from 1 to 8"),
-    ({"ratio": 8, "fingers": 4, "rows": 1}, "18 units in a row, more than 16"),
+    ({"ratio": 0}, "from 1 to 40"),
+    ({"ratio": 41, "fingers": 4, "rows": 2}, "from 1 to 40"),
+    ({"ratio": 20, "fingers": 4, "rows": 1}, "42 units in a row, more than 41"),
     ({"ratio": 1, "fingers": 2, "rows": 1}, "can't be laid out in common centroid"),
 ])
 def test_mirror_refuses_bad_sizes(kit, tmp_path, sizes, message):
@@ -254,11 +254,14 @@ def test_mirror_refuses_bad_sizes(kit, tmp_path, sizes, message):
         mirror.build(kit, db.Layout(), tmp_path / "run", **sizes)
 
 
-# the largest row: 16 units, each count even
-def test_mirror_largest_row(kit, tmp_path):
+# the longest rows: 41 units of one reference and 40 outputs, and 16 units of even counts
+@pytest.mark.parametrize("mos, fingers, ratio, rows", [("nfet", 2, 40, 1), ("pfet", 4, 40, 2), ("nfet", 16, 1, 1)])
+def test_mirror_longest_rows(kit, tmp_path, mos, fingers, ratio, rows):
     layout = db.Layout()
     layout.dbu = 0.001
-    mirror.build(kit, layout, tmp_path / "run", name="wide", mos="nfet", w=2.34, l=0.15, fingers=16, ratio=1, rows=1)
-    path = tmp_path / "wide.gds"
+    mirror.build(kit, layout, tmp_path / "run", name="long", mos=mos, w=2.34, l=0.15, fingers=fingers, ratio=ratio, rows=rows)
+    path = tmp_path / "long.gds"
     layout.write(str(path))
-    assert geometry.check_centroid(path, "wide", ["in", "out"], kit, terminal="drain").ok
+    result = geometry.check_centroid(path, "long", ["in", "out"], kit, terminal="drain")
+    assert result.ok, result.messages
+    assert result.figures["groups"]["out"]["gates"] == fingers * ratio

@@ -13,6 +13,7 @@ from mostrix.cells.transformer import Segment
 from mostrix.kits import KitError, get_kit
 from mostrix.layout import Canvas
 from mostrix.magic import MagicError
+from mostrix.models import filament
 from mostrix.models import transformer as model_module
 from mostrix.models.transformer import ModelError
 
@@ -819,6 +820,8 @@ def test_netlist_holds_the_filament_solution(models, inductive, cell):
     ("transformer_lo", "f0"),
     pytest.param("transformer_lo", "harmonic", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "the filament solution puts km at 0.478 at 3 f0 against 0.461 by the sums at DC"))),
+    ("transformer_buf", "f0"),
+    ("transformer_buf", "harmonic"),
 ])
 def test_km_stays_near_the_sums_at_dc(models, cell, key):
     """The model's km at f0 and 3 f0 within 0.01 of the partial-inductance sums at DC."""
@@ -828,14 +831,16 @@ def test_km_stays_near_the_sums_at_dc(models, cell, key):
     assert km == pytest.approx(model.partial_km(), abs=0.01)
 
 
-def differential(kit, model, tmp_path, winding):
+def differential(kit, model, tmp_path, winding, frequency=F0, netlist=None):
     """ngspice on the whole model with +-1 A AC into the terminals of one winding, the other open.
 
-    Returns the impedance across the winding at F0 and its self-resonance, where that
-    impedance turns capacitive.
+    Returns the impedance across the winding at frequency, its self-resonance, where that
+    impedance turns capacitive, and the frequency where the impedance's magnitude peaks.
+    The model is written from MODEL unless a netlist of it is given.
     """
-    netlist = tmp_path / f"{model.cell}.spice"
-    netlist.write_text(model_module.render(model))
+    if netlist is None:
+        netlist = tmp_path / f"{model.cell}.spice"
+        netlist.write_text(model_module.render(model))
     first, second = ("p1 p2", "s1 s2") if winding == "primary" else ("s1 s2", "p1 p2")
     ports = {"primary": "a b c d e f", "secondary": "d e f a b c"}[winding]
     deck = tmp_path / f"differential_{winding}.spice"
@@ -846,13 +851,14 @@ def differential(kit, model, tmp_path, winding):
         "I1 0 a dc 0 ac 1\nI2 b 0 dc 0 ac 1\nEacross across 0 a b 1\n"
         "Rc c 0 1e12\nRd d 0 1e12\nRe e 0 1e12\nRf f 0 1e12\n"
         ".control\nset num_threads=1\nset numdgt=10\n"
-        f"ac lin 1 {F0:g} {F0:g}\nprint real(v(across)) imag(v(across))\n"
+        f"ac lin 1 {frequency:g} {frequency:g}\nprint real(v(across)) imag(v(across))\n"
         "ac dec 1000 1e9 1e11\nmeas ac resonance when vi(across)=0\n"
+        "let slope = deriv(vm(across))\nmeas ac peak when slope=0 fall=1\n"
         ".endc\n.end\n"
     )
     values = run_ngspice(deck)
-    assert "resonance" in values, f"no self-resonance of the {winding} below 100 GHz"
-    return complex(values["real(v(across))"], values["imag(v(across))"]), values["resonance"]
+    assert "resonance" in values and "peak" in values, f"no self-resonance of the {winding} below 100 GHz"
+    return complex(values["real(v(across))"], values["imag(v(across))"]), values["resonance"], values["peak"]
 
 
 def test_self_resonance_and_q_by_hand(kit, models, tmp_path):
@@ -873,7 +879,7 @@ def test_self_resonance_and_q_by_hand(kit, models, tmp_path):
     hand = 1 / (1 / complex(resistance, omega * inductance) + 1j * omega * capacitance)
     resonance = 1 / (2 * math.pi * math.sqrt(model.partial(winding) * capacitance))
 
-    impedance, found = differential(kit, model, tmp_path, winding)
+    impedance, found, _ = differential(kit, model, tmp_path, winding)
     print(f"transformer.srf_{winding}_ghz = {found / 1e9:.2f} (by hand {resonance / 1e9:.2f})")
     print(f"transformer.q_{winding}_f0 = {impedance.imag / impedance.real:.3f} (by hand {hand.imag / hand.real:.3f})")
     assert found == pytest.approx(resonance, rel=0.03, abs=0)
@@ -886,6 +892,104 @@ def test_q_at_2_and_6_ghz(whole, inductive):
         for key in ("qp", "qs"):
             print(f"transformer.{key}_{frequency / 1e9:g}ghz = {whole[frequency][key]:.3f} (inductive only {inductive['transformer'][frequency][key]:.3f})")
     assert whole[2e9]["qp"] > 0 and whole[2e9]["qs"] > 0
+
+
+# the buffer's transformer over the buffer's band
+
+BUFFER = "transformer_buf"
+BUFFER_BAND = (1.5e9, 3e9, 4.5e9, 5.7e9, 7e9)
+
+# the self-resonance must clear 6.63 GHz by half as much again
+SRF_LEAST = 1.5 * 6.63e9
+
+
+@pytest.mark.parametrize("frequency", BUFFER_BAND)
+def test_buffer_model_holds_the_filament_solution(kit, models, frequency):
+    """L of each winding within 3% and km within 0.01 of the filament solution at frequency.
+
+    As in check_fit, the reference is the partial sums moved by the filament solution's own
+    shift from DC, because the model's L is those sums moved by its loops.
+    """
+    model = models[BUFFER]
+    _, _, windings = drawn(kit, BUFFER)
+    filaments, groups = model_module.winding_filaments(windings, kit.extract_rules()["height"], model.res)
+    solved = filament.impedance(filaments, groups, frequency)
+    picks = [model.index(name) for name in WINDINGS]
+    sums = numpy.array([[model.inductance[numpy.ix_(one, two)].sum() for two in picks] for one in picks])
+    shift = solved.imag / (2 * math.pi * frequency) - model.filament["dc"].imag / (2 * math.pi * model_module.FILAMENT_DC)
+    reference = sums + shift
+    wanted_km = reference[0, 1] / math.sqrt(reference[0, 0] * reference[1, 1])
+
+    for position, name in enumerate(WINDINGS):
+        inductance = model.winding(name, frequency)[1]
+        print(f"{BUFFER}.l_{name}_{frequency / 1e9:g}ghz_nh = {inductance * 1e9:.4f} (filament {reference[position, position] * 1e9:.4f})")
+        assert inductance == pytest.approx(reference[position, position], rel=0.03, abs=0), name
+    print(f"{BUFFER}.km_{frequency / 1e9:g}ghz = {model.km(frequency):.4f} (filament {wanted_km:.4f})")
+    assert model.km(frequency) == pytest.approx(wanted_km, abs=0.01)
+
+
+def across_capacitance(model, name):
+    """Capacitance (F) that the node capacitors put across a winding driven differentially.
+
+    Each terminal carries a sixth of the winding's capacitance to substrate and a sixth of the
+    capacitance between the windings. The other winding's terminals couple equally to both of
+    ours, so the capacitance between the windings counts as if they were grounded, and the
+    winding sees a twelfth of the sum across it. The centre tap does not move.
+    """
+    return (model.substrate[name] + model.between) / 12
+
+
+@pytest.fixture(scope="module")
+def buffer_across(kit, models, tmp_path_factory):
+    """{winding: (impedance at 3 f0, resonance, peak)} by ngspice on the model that make models wrote."""
+    netlist = ROOT / "build/models" / f"{BUFFER}.spice"
+    assert netlist.is_file(), f"{netlist} is not built (make models)"
+    folder = tmp_path_factory.mktemp("buffer_across")
+    return {name: differential(kit, models[BUFFER], folder, name, HARMONIC_F0, netlist) for name in WINDINGS}
+
+
+def test_buffer_self_resonance_of_coupled_windings(models, buffer_across):
+    """Self-resonance and L at 3 f0 of each winding, driven across its terminals, against hand figures.
+
+    The open winding still closes through its own capacitance, and here it resonates close to
+    the driven one, so the driven winding peaks at the lower mode of two resonators coupled by km.
+    That is the lower root of (1 - km^2) w^4 - (wp^2 + ws^2) w^2 + wp^2 ws^2 = 0, with
+    w^2 = 1 / (L C) of each winding alone, L by the partial sums and C from across_capacitance.
+    A doubled capacitance moves the peak by sqrt(2), far outside 3%. The hand L at 3 f0 takes the
+    model's 2 x 2 winding matrix with each winding closed by its own C.
+    """
+    model = models[BUFFER]
+    names = list(WINDINGS)
+    own = [1 / (model.partial(name) * across_capacitance(model, name)) for name in names]
+    total, product, km = sum(own), math.prod(own), model.partial_km()
+    lower = math.sqrt((total - math.sqrt(total ** 2 - 4 * (1 - km ** 2) * product)) / (2 * (1 - km ** 2))) / (2 * math.pi)
+
+    omega = 2 * math.pi * HARMONIC_F0
+    matrix = model.windings(HARMONIC_F0)
+    closing = [1 / (1j * omega * across_capacitance(model, name)) for name in names]
+    for position, name in enumerate(names):
+        other = 1 - position
+        series = matrix[position, position] - matrix[position, other] ** 2 / (matrix[other, other] + closing[other])
+        hand = 1 / (1 / series + 1 / closing[position])
+        impedance, _, peak = buffer_across[name]
+        print(f"{BUFFER}.srf_{name}_ghz = {peak / 1e9:.3f} (by hand {lower / 1e9:.3f})")
+        print(f"{BUFFER}.l_{name}_3f0_nh = {impedance.imag / omega * 1e9:.4f} (by hand {hand.imag / omega * 1e9:.4f})")
+        assert peak == pytest.approx(lower, rel=0.03, abs=0), name
+        assert peak >= SRF_LEAST, name
+        assert impedance.imag == pytest.approx(hand.imag, rel=0.01, abs=0), name
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "self-resonance of transformer_buf: 1 / (2 pi sqrt(L C)) of each winding alone gives 16.69 GHz "
+    "(primary) and 15.56 GHz (secondary), where ngspice finds both peaks at 13.50 GHz, the lower "
+    "mode of the two windings coupled by km 0.434"))
+@pytest.mark.parametrize("name", list(WINDINGS))
+def test_buffer_self_resonance_of_one_winding(models, buffer_across, name):
+    model = models[BUFFER]
+    capacitance = across_capacitance(model, name)
+    alone = 1 / (2 * math.pi * math.sqrt(model.partial(name) * capacitance))
+    print(f"{BUFFER}.srf_{name}_alone_ghz = {alone / 1e9:.2f} (L {model.partial(name) * 1e9:.3f} nH, C {capacitance * 1e15:.2f} fF)")
+    assert buffer_across[name][2] == pytest.approx(alone, rel=0.03, abs=0)
 
 
 # the written model

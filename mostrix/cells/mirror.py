@@ -15,6 +15,8 @@ SIGNED_OFF = {
     "mirror_min": {"mos": "nfet", "w": 2.34, "l": 0.15, "fingers": 2, "ratio": 2, "rows": 1},
     "mirror_max": {"mos": "pfet", "w": 10.0, "l": 4.0, "fingers": 4, "ratio": 8, "rows": 2},
     "mirror_wide": {"mos": "nfet", "w": 2.34, "l": 0.5, "fingers": 16, "ratio": 1, "rows": 1},
+    "mirror_long": {"mos": "nfet", "w": 5.0, "l": 0.5, "fingers": 2, "ratio": 40, "rows": 1},
+    "mirror_long_p": {"mos": "pfet", "w": 2.34, "l": 0.15, "fingers": 4, "ratio": 40, "rows": 2},
 }
 
 PORTS = ("in", "out", "s", "b")
@@ -22,8 +24,8 @@ PORTS = ("in", "out", "s", "b")
 CONNECTORS = [("s", 0.8, "s"), ("in", 0.8, "out"), ("out", 0.8, "in")]
 
 FINGERS_MAX = 16
-RATIO_MAX = 8
-UNITS_MAX = 16
+RATIO_MAX = 40
+UNITS_MAX = 41
 
 
 def unit_pattern(reference, output):

@@ -38,6 +38,11 @@ SIGNED_OFF = {
         "primary": {"turns": 2, "width": 12.0, "spacing": 2.0},
         "secondary": {"turns": 4, "width": 10.0, "spacing": 2.0},
     },
+    "transformer_buf": {
+        "outer": 250.0, "gap": 6.0, "lead": 15.6,
+        "primary": {"turns": 4, "width": 6.0, "spacing": 2.0},
+        "secondary": {"turns": 3, "width": 8.0, "spacing": 2.0},
+    },
     "transformer_lead31": {
         "outer": 400.0, "gap": 10.0, "lead": 31.0,
         "primary": {"turns": 4, "width": 6.0, "spacing": 3.0},

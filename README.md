@@ -71,7 +71,7 @@ The document Sizing of the oscillator core, in doc/, tells the study and gives i
 | guard_ring_nwell | a pfet_01v8 inside an n-tap ring over a full n-well that is its body | d g s b |
 | guard_ring_double | an nfet_01v8 inside a p-tap ring (b), inside an n-tap ring on a well ring (nw) | d g s b nw |
 | mirror | an nfet_01v8 1:4 mirror (4 reference fingers of 2.5 um at l = 1 um) in common centroid over two rows, reference diode-connected, in a p-tap ring | in out s b |
-| mirror_p, mirror_min, mirror_max, mirror_wide | further sizes of mirror, pfet_01v8 among them | in out s b |
+| mirror_p, mirror_min, mirror_max, mirror_wide, mirror_long, mirror_long_p | further sizes of mirror, pfet_01v8 and 1:40 among them | in out s b |
 | poly_resistor | a res_high_po of two 2.85 x 3.13 um segments in series, about 1 kOhm, in a p-tap ring | p n b |
 | poly_resistor_min, poly_resistor_max, poly_resistor_xhigh, poly_resistor_xhigh_max | further sizes of poly_resistor, res_xhigh_po among them | p n b |
 | mim_cap | a 6.92 x 6.92 um cap_mim_m3_1, about 100 fF, top plate on met4 | c1 c0 |
@@ -81,4 +81,5 @@ The document Sizing of the oscillator core, in doc/, tells the study and gives i
 | transformer | a met5 spiral transformer, 280 um square: a 4-turn secondary around a 2-turn primary, both centre-tapped, crossings on met4, one res_generic_m5 marker at the outer end of each half-winding | p1 p2 pct s1 s2 sct |
 | transformer_min, transformer_max, transformer_lead31 | further sizes of transformer; transformer_lead31 holds the centre tap's landing at a 31 um lead | p1 p2 pct s1 s2 sct |
 | transformer_lo | the oscillator's transformer, 400 um square: a 4-turn secondary of 10 um around a 2-turn primary of 12 um | p1 p2 pct s1 s2 sct |
+| transformer_buf | the buffer's transformer, 250 um square: a 3-turn secondary of 8 um around a 4-turn primary of 6 um | p1 p2 pct s1 s2 sct |
 | lo_core | the oscillator core, schematic only so far: cross-coupled pair, tail, replica bias, two binary banks a side, padding and the buffer's input load; its transformer is a lumped model in the benches | p1 p2 s1 s2 sct vcore vbuf vss ibias band0 to band4 |
