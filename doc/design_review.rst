@@ -6,7 +6,9 @@ started, and its cases were worked with numbers from hand calculation, small
 models of the coupled tank and short operating-point runs on the kit models.
 The table below keeps each finding with the case that failed, the change made
 to the plan and the part of the project that carries it. A row whose part
-is not built yet says so and names the part that will carry it.
+is not built yet says so and names the part that will carry it. Rows 13 to 17
+come from a later review of the Release 2 plan, and rows 18 to 22 from a
+review of the buffer and layout plan once the core was sized.
 
 .. list-table::
    :header-rows: 1
@@ -30,13 +32,14 @@ is not built yet says so and names the part that will carry it.
        bias at tt). The pair is wide with a small overdrive, at least 0.3 V
        is kept across the tail resistor, and the VB branch has its own
        resistor.
-     - Partly built. The tail_resistor_halved fault of lo_sky130, planted
-       in every sign-off run, is caught at ff on the schematic: the core
-       alone draws 12.59 mW there. At tt and ss the core alone draws 11.52
-       and 9.93 mW (make study-report), so the catch at ss needs at least
-       2.07 mW in the buffer, which is not built; that row is on the
-       pending list. The sizing document's Faults section gives every
-       corner. The datasheet is not written yet.
+     - Built on the schematic. The tail_resistor_halved fault of lo_sky130,
+       planted in every sign-off run, lifts the block with its buffer to
+       13.34 mW at tt and 14.58 mW at ff, caught by 1.34 and 2.58 mW, and
+       to 11.57 mW at ss, 0.43 mW short (make study-report). The plan no
+       longer asks for a catch at every corner, because that would add
+       power to the block for the fault's sake (the buffer and layout
+       review below). The sizing document's Faults section gives the margin
+       at every corner. The datasheet is not written yet.
    * - 2
      - One code with Cp units scaled by Cp/Cs does not hold f2 at 3 f1.
      - high
@@ -49,8 +52,8 @@ is not built yet says so and names the part that will carry it.
        within 3% of 3 at every code.
      - Built on the schematic. tests/test_lo_band.py holds f2/f1 within 3%
        of 3 at all 32 codes and every corner of the committed sizes in the
-       tank model (2.965 to 3.062), and signoff run signoff/lo_sky130.toml
-       meets h3h1 at both edge codes at every corner (least 50.0% at ff with
+       tank model (2.968 to 3.055), and signoff run signoff/lo_sky130.toml
+       meets h3h1 at both edge codes at every corner (least 49.9% at ff with
        every unit off). The layout's wiring is not in these figures yet.
    * - 3
      - A single marker on a centre-tapped winding shorts two terminals.
@@ -125,8 +128,12 @@ is not built yet says so and names the part that will carry it.
        mirror was in triode and the current followed vcore instead of ibias.
      - The buffer is AC-coupled through MIM capacitors, and its gates are
        biased near 1.05 V from the 1.8 V domain.
-     - Not built yet. The tran bench at ss, and an operating-point check of
-       the buffer tail in the sizing study (Release 2).
+     - Built on the schematic. The buffer takes the drains through 200 fF
+       MIMs and its gates sit at 7/12 of vbuf (0.998 V at ss). Its tail
+       mirror's output is 0.108 V above its vdsat at ss (make study-report,
+       in the sizing document's Bias section), and
+       test_tail_mirror_is_in_saturation_at_ss holds at least 50 mV on the
+       committed sizes. The tran bench at ss meets hrr (23.9 dB).
    * - 8
      - The ring-closure rule failed every correct ring.
      - medium
@@ -176,9 +183,9 @@ is not built yet says so and names the part that will carry it.
        and lo_core's gate ports, which keeps the loading on both sides.
      - The loop bench injects at the bench wires, at both gate wires, and
        runs at every corner and both edge codes in every sign-off run. Its
-       peak lies 0.5 to 2.1% above the transient frequency, past 2% at ss
-       with every unit off only (a listed miss). The check in make
-       characterise is not built.
+       peak lies 0.47 to 1.98% above the transient frequency, 1.98% at ss
+       with every unit off (listed, because it is so near the 2%). The check
+       in make characterise is not built.
    * - 11
      - The tank Q was well below the planning probe's 8.
      - medium
@@ -191,8 +198,8 @@ is not built yet says so and names the part that will carry it.
        records the bank unit's Q at 6 GHz.
      - The bank_q_6g row of the primitives is measured in every
        prim_sky130 run (6.39 at ss against 6). The sizing study sizes the
-       core at ss with every unit on, where the tran bench starts in 9.8 ns
-       with a loop gain of 2.28.
+       core at ss with every unit on, where the tran bench starts in 9.9 ns
+       with a loop gain of 2.27.
    * - 12
      - The stress figure leaves out gate-source voltage and the bank
        switches.
@@ -211,9 +218,10 @@ is not built yet says so and names the part that will carry it.
        drain at vb through 100 kOhm, and the bank bench prints it (0.94 to
        1.04 V over the corners with vb at 0.55 vdd). measure.py computes
        vmax_v that way from the tran bench, over the pair and all 40 bank
-       switches. Row stress is missed at ff with every unit off: 2.31 V gate
-       to source on the pair, against the specification's 1.98 V (a missed
-       stretch row on the pending list).
+       switches, and over the buffer pair as well. Row stress is missed at ff
+       with every unit off: 2.30 V on the core pair, against the
+       specification's 1.98 V (a missed stretch row on the pending list). The
+       buffer pair reaches 1.71 V at most.
    * - 13
      - The loop probe reads about -180 degrees at the fundamental wherever the
        loop gain exceeds 2.
@@ -234,9 +242,12 @@ is not built yet says so and names the part that will carry it.
        12.4 mW with the buffer.
      - Power is budgeted at ff in oscillation with 10% to spare, and VB comes
        from a replica branch so that the DC current follows ibias.
-     - The sizing study holds the core under 8.4 mW at ff in oscillation
-       (8.34 mW on the schematic, signoff run), and the replica holds the DC
-       core current within 5.91 to 6.30 mA over the corners.
+     - The sizing study held the core under 8.4 mW at ff in oscillation and
+       then sized the buffer into the rest. The block draws 10.28 mW at ff in
+       oscillation on the schematic (signoff run), under the 10.8 mW budget,
+       and the replica holds the DC core current within 5.82 to 6.23 mA over
+       the corners (make study-report). The halved tail is caught at tt and
+       ff by 1.34 and 2.58 mW and misses 12 mW at ss by 0.43 mW (row 1).
    * - 15
      - The tuning room of a large secondary was not checked at the top band
        edge.
@@ -270,6 +281,79 @@ is not built yet says so and names the part that will carry it.
      - The sizing document's coupled-tank section takes both from
        mostrix.lo.tank (2.61 and 1.019 times w1 at k = 0.466, 0.76% per
        0.01 of k), held against hand figures in tests/test_tank.py.
+   * - 18
+     - One buffer tank cannot give 14 dB of rejection at the edge codes.
+     - high
+     - The fundamentals span 1.575 to 2.209 GHz over the corners and edge
+       codes, and their third harmonics 4.73 to 6.63 GHz. One tank at 5.7 GHz
+       that moves 2.8% with the MIM corners gives at most 19.5 dB at ff with
+       every unit off at unlimited Q and 17.8 dB at Q 6, and the review's
+       pair lost 0.6 to 3.3 dB more to compression.
+     - The load is double-tuned, the secondary near 5.7 GHz as well as the
+       primary, the input swing is set by the coupling caps against the
+       pair's gate capacitance, and the compression is budgeted inside hrr.
+     - Built on the schematic. transformer_buf is tuned on both windings,
+       and the study keeps 23.4 dB of selectivity in the load alone at every
+       edge (mostrix/lo/buffer.py, held against a hand solution in
+       tests/test_lo_buffer.py). signoff run signoff/lo_sky130.toml gives
+       hrr of 23.9 to 28.9 dB at every corner and both edge codes. At the
+       drains' swing the pair raises H3/H1 by 0.5 to 4.1 dB instead of
+       lowering it, and the load's selectivity plus the pair alone lies
+       within 0.41 dB of the tran bench at every corner and code (the sizing
+       document's Buffer section).
+   * - 19
+     - The extracted lo_core is about 2.6 times slower than the budget
+       assumed.
+     - high
+     - Magic extracts every finger as its own device, so the sized lo_core
+       becomes 586 MOS instances, 496 of them bank-switch fingers of 4 um,
+       and 586 single-finger devices took 18.9 s per 10 ns of transient
+       against 0.9 s for the 26 schematic instances.
+     - An instance budget of about 250 on the extracted lo_core, with the
+       bank switches' fingers drawn wide, transients cut to what each figure
+       needs, and the first extracted transient timed before any bench is
+       added.
+     - Not built yet. The wide bank-switch fingers come with the issue on
+       primitives for the block's layout, and the timed first extracted
+       transient with the issue that draws lo_core.
+   * - 20
+     - The trim's stop rule fired on the shift it exists to correct.
+     - medium
+     - About 0.92 pF sits on each gate net at ss with every unit off, so 19
+       fF of wiring per gate net moves f_high by 1%, and the first round of
+       the trim on the extraction moves an edge by 1 to 2%, which the plan's
+       1% rule stopped.
+     - No limit on the first correction. The second round must move each
+       edge by less than 0.2%, and the study stops with an error only when
+       the padding goes negative or a unit leaves its range.
+     - Not built yet. The trim on the extraction and its unit tests (30 fF
+       per gate net converges in two rounds, more than the padding stops
+       with an error) come with the issue that draws lo_core.
+   * - 21
+     - Route inductance inside lo_core was never simulated.
+     - medium
+     - A 50 um drain route 5 to 10 um wide has 0.028 to 0.033 nH, and two
+       such routes 50 um apart add 0.046 to 0.057 nH to the differential
+       loop, 1.8 to 2.2% of Lp, which moves f2/f1 by -1.1%. The extraction
+       is C-only and the model ended at lo_core's ports.
+     - The tank routes inside lo_core are in the transformer model, lumped
+       at lo_core's ports and computed by the filament solution, and a
+       route too short to matter is stated with its figure.
+     - Not built yet. The routes' inductance and the tran bench with and
+       without it come with the issue that draws lo_core.
+   * - 22
+     - The oscillator transformer's windings leave on two sides.
+     - high
+     - transformer_lo brings p1, pct and p2 out at the left side and s1, s2
+       and sct at the bottom, about 300 um apart, so one pair of tank routes
+       is about 300 um long, about 0.3 nH against a 2.6 nH primary, which
+       the C-only extraction never sees.
+     - The generator gets an option that brings both windings' leads out on
+       one side, lo_core sits against it, and every route from a winding to
+       lo_core is in the model.
+     - Not built yet. The option and the redrawn transformer_lo come with
+       the issue on primitives for the block's layout, and the routes in the
+       model with the issue that draws lo_core.
 
 Second review
 -------------

@@ -52,7 +52,7 @@ each table. The low code (every bank unit on) gives f_low_ghz and the high code 
 Transient tables come from wrdata after linearize, with wr_singlescale and wr_vecnames set. The
 header names the columns and the first is time. vd is v(d1) - v(d2) and vg is v(g1) - v(g2).
 tran also needs power (W, drawn from the supplies and the reference) and one or more stress_*
-columns (V across a terminal pair of a core device). vout gives out_h3_mv, and vin with vout
+columns (V across a terminal pair of a device of the core or the buffer). vout gives out_h3_mv, and vin with vout
 gives hrr_db. The kick is at t = 0 and --kick gives its size in volts.
 
 The window is the last {PERIODS} whole periods of vg, between rising zero crossings. Harmonics

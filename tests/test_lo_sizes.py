@@ -94,6 +94,10 @@ def test_transformer_lo_is_the_studied_geometry(committed):
     assert transformer.SIGNED_OFF["transformer_lo"] == sizing.design_from(committed).geometry()
 
 
+def test_transformer_buf_is_the_studied_geometry(committed):
+    assert transformer.SIGNED_OFF["transformer_buf"] == sizing.design_from(committed).buffer_geometry()
+
+
 # the netlisted schematic
 
 def evaluate(expression, values):
@@ -138,3 +142,35 @@ def test_netlisted_schematic_carries_the_sizes(netlist, committed):
             assert evaluate(params[bank][f"side{bit}"], committed) == committed[f"{prefix}{bit}_side"]
             assert evaluate(params[bank][f"w{bit}"], committed) == committed[f"{prefix}{bit}_w"]
 
+
+
+def test_netlisted_buffer_carries_the_sizes(netlist, committed):
+    text = joined(netlist)
+    top = text[text.index(".subckt lo_core"):text.index(".ends", text.index(".subckt lo_core"))]
+    devices = {words[0]: words for words in (line.split() for line in top.splitlines()) if words and words[0][0] in "Xx"}
+    params = {name: dict(word.split("=", 1) for word in words if "=" in word) for name, words in devices.items()}
+
+    # the pair on the buffer transformer's primary, AC-coupled to the drains
+    assert devices["XMB1"][1:5] == ["bd1", "bg1", "btail", "vss"] and devices["XMB2"][1:5] == ["bd2", "bg2", "btail", "vss"]
+    assert evaluate(params["XMB1"]["W"], committed) == committed["design_buffer_w"] * committed["design_buffer_fingers"]
+    assert devices["XCC1"][1:3] == ["bg1", "p1"] and devices["XCC2"][1:3] == ["bg2", "p2"]
+    assert evaluate(params["XCC1"]["W"], committed) == committed["cc_side"]
+
+    # tuning caps on both windings of the buffer transformer
+    for name, node, side in (("XCTP1", "bd1", "tune_p_side"), ("XCTP2", "bd2", "tune_p_side"), ("XCTS1", "outp", "tune_s_side"), ("XCTS2", "outn", "tune_s_side")):
+        assert devices[name][1:3] == [node, "vss"], name
+        assert evaluate(params[name]["W"], committed) == committed[side], name
+
+    # ibias splits between the tail mirror and the replica's mirror, whose diodes share it
+    assert devices["XMT1"][1:4] == ["ibias", "ibias", "vss"] and devices["XMA1"][1:4] == ["ibias", "ibias", "vss"]
+    assert devices["XMT2"][1:4] == ["btail", "ibias", "vss"] and devices["XMA2"][1:4] == ["bsrc", "ibias", "vss"]
+    assert devices["XMS1"][1:4] == ["bsrc", "bsrc", "vbuf"] and devices["XMS2"][1:4] == ["vrep", "bsrc", "vbuf"]
+    assert evaluate(params["XMT1"]["W"], committed) == evaluate(params["XMA1"]["W"], committed)
+    ratio = evaluate(params["XMT2"]["W"], committed) / evaluate(params["XMT1"]["W"], committed)
+    assert ratio == committed["design_tail_mirror_ratio"]
+    assert evaluate(params["XMS2"]["W"], committed) == sizing.SOURCE_RATIO * evaluate(params["XMS1"]["W"], committed)
+    assert devices["XMR1"][1:3] == ["vrep", "vrep"]
+
+    # the gate bias divides vbuf 7 to 5
+    dividers = [name for name in devices if name.startswith("XRD")]
+    assert len(dividers) == sizing.BIAS_TOP + sizing.BIAS_BOTTOM

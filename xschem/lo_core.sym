@@ -25,6 +25,10 @@ L 4 100 -140 120 -140 {}
 L 4 100 -100 120 -100 {}
 L 4 100 -60 120 -60 {}
 L 4 100 -20 120 -20 {}
+L 4 100 20 120 20 {}
+L 4 100 60 120 60 {}
+L 4 100 100 120 100 {}
+L 4 100 140 120 140 {}
 B 5 -122.5 -182.5 -117.5 -177.5 {name=p1 dir=inout}
 B 5 -122.5 -142.5 -117.5 -137.5 {name=p2 dir=inout}
 B 5 -122.5 -102.5 -117.5 -97.5 {name=s1 dir=inout}
@@ -39,6 +43,10 @@ B 5 117.5 -142.5 122.5 -137.5 {name=band1 dir=in}
 B 5 117.5 -102.5 122.5 -97.5 {name=band2 dir=in}
 B 5 117.5 -62.5 122.5 -57.5 {name=band3 dir=in}
 B 5 117.5 -22.5 122.5 -17.5 {name=band4 dir=in}
+B 5 117.5 17.5 122.5 22.5 {name=bd1 dir=inout}
+B 5 117.5 57.5 122.5 62.5 {name=bd2 dir=inout}
+B 5 117.5 97.5 122.5 102.5 {name=outp dir=inout}
+B 5 117.5 137.5 122.5 142.5 {name=outn dir=inout}
 T {@symname} 0 -5 0 0 0.3 0.3 {hcenter=true vcenter=true}
 T {@name} 0 -220 0 0 0.2 0.2 {hcenter=true}
 T {p1} -95 -185 0 0 0.2 0.2 {}
@@ -55,3 +63,7 @@ T {band1} 95 -145 0 1 0.2 0.2 {}
 T {band2} 95 -105 0 1 0.2 0.2 {}
 T {band3} 95 -65 0 1 0.2 0.2 {}
 T {band4} 95 -25 0 1 0.2 0.2 {}
+T {bd1} 95 15 0 1 0.2 0.2 {}
+T {bd2} 95 55 0 1 0.2 0.2 {}
+T {outp} 95 95 0 1 0.2 0.2 {}
+T {outn} 95 135 0 1 0.2 0.2 {}

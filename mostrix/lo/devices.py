@@ -47,17 +47,22 @@ def capacitances(kit, corner, body, nodes, folder):
     return found
 
 
-def pair(kit, corner, design, vb, tail, folder):
-    """Drain, gate and drain-to-gate capacitance (F) of one pair device at the given gate and tail voltages."""
+def nfet(kit, corner, w, l, fingers, drain, gate, source, folder):
+    """Drain, gate and drain-to-gate capacitance (F) of an nfet_01v8 of total width W at the given terminal voltages."""
     body = "\n".join([
-        f"Vd_src d_dc 0 {corner['params']['vcore']}",
-        f"Vg_src g_dc 0 {vb}",
-        f"Vs_src s 0 {tail}",
-        f"XM d g s 0 sky130_fd_pr__nfet_01v8 L={design.pair_l} W={design.pair_w * design.pair_fingers:g} nf={design.pair_fingers} {JUNCTIONS}",
+        f"Vd_src d_dc 0 {drain}",
+        f"Vg_src g_dc 0 {gate}",
+        f"Vs_src s 0 {source}",
+        f"XM d g s 0 sky130_fd_pr__nfet_01v8 L={l} W={w:g} nf={fingers} {JUNCTIONS}",
     ])
     found = capacitances(kit, corner, body, ["d", "g"], folder)
     bridge = -found[("d", "g")]
     return {"drain": found[("d", "d")] - bridge, "gate": found[("g", "g")] - bridge, "bridge": bridge}
+
+
+def pair(kit, corner, design, vb, tail, folder):
+    """Drain, gate and drain-to-gate capacitance (F) of one pair device at the given gate and tail voltages."""
+    return nfet(kit, corner, design.pair_w * design.pair_fingers, design.pair_l, design.pair_fingers, corner["params"]["vcore"], vb, tail, folder)
 
 
 def bank_unit(kit, corner, capacitance, w, fingers, on, folder):

@@ -7,7 +7,8 @@ the layout reads it, so both hold the same sizes.
 
 from dataclasses import dataclass, fields
 
-from mostrix.cells import bank, mim_cap, poly_resistor, transformer
+from mostrix.cells import bank, cross_pair, mim_cap, mirror, poly_resistor, transformer
+from mostrix.layout import LayoutError
 from mostrix.lo import sizes
 
 BITS = 5
@@ -21,6 +22,19 @@ REPLICA_SEGMENTS = 6
 # the secondary's centre tap is held by this much MIM
 VB_CAP = 1000.0
 VB_CAPS = 2
+
+# The reference splits equally between the diodes of two nfet mirrors. One is the buffer's
+# tail, and the other (1:1) feeds a pfet mirror (1:2) that gives the replica the whole reference.
+IBIAS = 50e-6
+SPLIT_RATIO = 1
+SOURCE_RATIO = 2
+
+# The buffer's gate bias divides vbuf by equal res_xhigh_po segments, 7 of 12 below the tap
+# for about 1.05 V, and each gate takes it through one more segment.
+BIAS_WIDTH = 0.35
+BIAS_LENGTH = 8.5
+BIAS_TOP = 5
+BIAS_BOTTOM = 7
 
 
 @dataclass(frozen=True)
@@ -53,8 +67,26 @@ class Design:
     secondary_padding: float = 300.0
     coupling: float = 100.0
     buffer_w: float = 5.0
-    buffer_fingers: int = 4
+    buffer_fingers: int = 8
     buffer_l: float = 0.15
+    buffer_outer: float = 250.0
+    buffer_gap: float = 6.0
+    buffer_lead: float = 15.6
+    buffer_primary_turns: int = 4
+    buffer_primary_width: float = 6.0
+    buffer_primary_spacing: float = 2.0
+    buffer_secondary_turns: int = 3
+    buffer_secondary_width: float = 8.0
+    buffer_secondary_spacing: float = 2.0
+    buffer_primary_tune: float = 190.0
+    buffer_secondary_tune: float = 110.0
+    source_mirror_w: float = 10.0
+    source_mirror_l: float = 1.0
+    source_mirror_fingers: int = 4
+    tail_mirror_w: float = 5.0
+    tail_mirror_l: float = 0.5
+    tail_mirror_fingers: int = 4
+    tail_mirror_ratio: int = 32
 
     def geometry(self):
         """The transformer as transformer.draw takes it."""
@@ -63,6 +95,28 @@ class Design:
             "primary": {"turns": self.primary_turns, "width": self.primary_width, "spacing": self.primary_spacing},
             "secondary": {"turns": self.secondary_turns, "width": self.secondary_width, "spacing": self.secondary_spacing},
         }
+
+    def buffer_geometry(self):
+        """The buffer's transformer as transformer.draw takes it."""
+        return {
+            "outer": self.buffer_outer, "gap": self.buffer_gap, "lead": self.buffer_lead,
+            "primary": {"turns": self.buffer_primary_turns, "width": self.buffer_primary_width, "spacing": self.buffer_primary_spacing},
+            "secondary": {"turns": self.buffer_secondary_turns, "width": self.buffer_secondary_width, "spacing": self.buffer_secondary_spacing},
+        }
+
+    def with_buffer_geometry(self, geometry):
+        from dataclasses import replace
+
+        return replace(
+            self, buffer_outer=geometry["outer"], buffer_gap=geometry["gap"], buffer_lead=geometry["lead"],
+            buffer_primary_turns=geometry["primary"]["turns"], buffer_primary_width=geometry["primary"]["width"],
+            buffer_primary_spacing=geometry["primary"]["spacing"], buffer_secondary_turns=geometry["secondary"]["turns"],
+            buffer_secondary_width=geometry["secondary"]["width"], buffer_secondary_spacing=geometry["secondary"]["spacing"],
+        )
+
+    def tail_current(self, reference=IBIAS):
+        """The buffer's tail current (A): its mirror's share of the reference, times its ratio."""
+        return reference / 2 * self.tail_mirror_ratio
 
     def with_geometry(self, geometry):
         from dataclasses import replace
@@ -99,11 +153,43 @@ def device_sizes(kit, design):
             values[f"{prefix}{bit}_nf"] = fingers * weight
     values["pad_p_side"] = mim_cap.square_side(kit, design.primary_padding)
     values["pad_s_side"] = mim_cap.square_side(kit, design.secondary_padding)
+
+    # the buffer and its bias
+    buffer_geometry = design.buffer_geometry()
+    transformer.check(kit, buffer_geometry["outer"], buffer_geometry["gap"], buffer_geometry["lead"], buffer_geometry["primary"], buffer_geometry["secondary"])
+    cross_pair.check(kit, design.buffer_w, design.buffer_l, design.buffer_fingers, 2)
     values["cc_side"] = mim_cap.square_side(kit, design.coupling)
     values["buf_w"] = design.buffer_w * design.buffer_fingers
     values["buf_nf"] = design.buffer_fingers
     values["buf_l"] = design.buffer_l
+    values["tune_p_side"] = mim_cap.square_side(kit, design.buffer_primary_tune)
+    values["tune_s_side"] = mim_cap.square_side(kit, design.buffer_secondary_tune)
+    for prefix, mos, w, l, fingers, ratio in (
+        ("ms", "pfet", design.source_mirror_w, design.source_mirror_l, design.source_mirror_fingers, SOURCE_RATIO),
+        ("ma", "nfet", design.tail_mirror_w, design.tail_mirror_l, design.tail_mirror_fingers, SPLIT_RATIO),
+        ("mt", "nfet", design.tail_mirror_w, design.tail_mirror_l, design.tail_mirror_fingers, design.tail_mirror_ratio),
+    ):
+        mirror_rows(kit, mos, w, l, fingers, ratio)
+        values[f"{prefix}_in_w"] = round(w * fingers, 6)
+        values[f"{prefix}_in_nf"] = fingers
+        values[f"{prefix}_out_w"] = round(w * fingers * ratio, 6)
+        values[f"{prefix}_out_nf"] = fingers * ratio
+        values[f"{prefix}_l"] = l
+    poly_resistor.check(kit, "xhigh", BIAS_WIDTH, BIAS_LENGTH, 1)
+    values["bias_l"] = BIAS_LENGTH
     return values
+
+
+def mirror_rows(kit, mos, w, l, fingers, ratio):
+    """The rows (1 or 2) that the mirror primitive draws these sizes in, refused where neither can."""
+    refusals = []
+    for rows in (1, 2):
+        try:
+            mirror.check(kit, mos, w, l, fingers, ratio, rows)
+            return rows
+        except LayoutError as error:
+            refusals.append(str(error))
+    raise LayoutError(" and ".join(refusals))
 
 
 def design_values(design):

@@ -12,13 +12,20 @@ import klayout.db as db
 import numpy
 
 from mostrix.cells import mim_cap, transformer
-from mostrix.lo import devices, sizes, sizing, spice
+from mostrix.layout import LayoutError
+from mostrix.lo import buffer, devices, sizes, sizing, spice
 from mostrix.lo.tank import HARMONIC, Tank, TankError, size
 from mostrix.measure import MeasureError, measure_table
 from mostrix.models import transformer as transformer_model
 
 ROOT = spice.ROOT
 BENCHES = ROOT / "build/benches"
+BUFFER_CELL = "transformer_buf"
+
+# The buffer pair's capacitance is taken with its common source at 0.4 V. The committed sizes
+# put it at 0.20 to 0.35 V, which adds about 3.5 fF to each drain's load at tt; the band's
+# calibration on transients takes that in.
+BUFFER_SOURCE = 0.4
 KICK = 100e-6
 CODES = 2 ** sizing.BITS
 
@@ -49,13 +56,23 @@ def model_of(kit, geometry, corner="nom", name="transformer_lo"):
 
 # devices
 
+def buffer_bias(corner):
+    """The buffer's gate bias (V), the tap of the vbuf divider."""
+    return corner["vdd"] * sizing.BIAS_BOTTOM / (sizing.BIAS_TOP + sizing.BIAS_BOTTOM)
+
+
+def buffer_device(kit, corner, design, folder):
+    """Capacitance (F) of one buffer device with its drain on vbuf, its gate at the bias and its source at the tail."""
+    return devices.nfet(kit, corner, design.buffer_w * design.buffer_fingers, design.buffer_l, design.buffer_fingers,
+                        corner["vdd"], buffer_bias(corner), BUFFER_SOURCE, folder)
+
+
 def corner_devices(kit, corner, design, folder, vb=1.15, tail=0.3):
     """Capacitance (F) of the pair and the buffer load, and of each bank's units per fF of MIM, at one corner."""
     folder = Path(folder)
     pair = devices.pair(kit, corner, design, vb, tail, folder / "pair")
-    buffer = replace(design, pair_w=design.buffer_w, pair_fingers=design.buffer_fingers, pair_l=design.buffer_l)
-    gate = devices.pair(kit, corner, buffer, vb, 0.0, folder / "buffer")
-    gate = gate["gate"] + gate["bridge"]
+    buffer = buffer_device(kit, corner, design, folder / "buffer")
+    gate = buffer["gate"] + buffer["bridge"]
     scale = mim_cap.capacitance(kit.mim_model(corner["cap"]), 10.0, 10.0) / mim_cap.capacitance(kit.mim_model("nom"), 10.0, 10.0)
     coupling = mim_cap.capacitance(kit.mim_model(corner["cap"]), *(2 * [mim_cap.square_side(kit, design.coupling)])) * 1e-15
     units = {}
@@ -67,7 +84,7 @@ def corner_devices(kit, corner, design, folder, vb=1.15, tail=0.3):
             found[state] = measured["capacitance"] / reference + (OFF_WIRING if state == "off" else 0.0)
             found[f"{state}_ohm"] = measured["resistance"] * reference
         units[side] = found
-    return {"pair": pair, "load": coupling * gate / (coupling + gate), "units": units, "mim": scale}
+    return {"pair": pair, "buffer": buffer, "load": coupling * gate / (coupling + gate), "units": units, "mim": scale}
 
 
 def bank_choices(design):
@@ -195,8 +212,8 @@ def ratio_table(model_by_corner, design, found, corners=("tt", "ss", "ff")):
 
 # transients on the schematic
 
-def bench_deck(kit, corner, bench, sizes_path, model_path, code=None, benches=BENCHES):
-    """The netlisted bench at a corner, on a sizes file and a transformer model of the study's own."""
+def bench_deck(kit, corner, bench, sizes_path, models, code=None, benches=BENCHES):
+    """The netlisted bench at a corner, on a sizes file and transformer models (a path or several) of the study's own."""
     text = (Path(benches) / f"{bench}.spice").read_text()
     if "mostrix/lo/sizes.spice" not in text:
         raise StudyError(f"{Path(benches) / bench}.spice does not include mostrix/lo/sizes.spice")
@@ -209,26 +226,28 @@ def bench_deck(kit, corner, bench, sizes_path, model_path, code=None, benches=BE
         if code == "high":
             for bit in range(sizing.BITS):
                 body = body.replace(f"Vband{bit} band{bit} 0 {{vdd}}", f"Vband{bit} band{bit} 0 0")
-    return "\n".join([lines[0], spice.header(kit, corner), f".include {model_path}", body]) + "\n"
+    models = [models] if isinstance(models, (str, Path)) else list(models)
+    return "\n".join([lines[0], spice.header(kit, corner), *(f".include {path}" for path in models), body]) + "\n"
 
 
 def prepare(kit, design, geometry, folder):
-    """Writes the study's sizes file and transformer model into FOLDER; returns their absolute paths."""
+    """Writes the study's sizes file and both transformer models into FOLDER; returns the sizes file's
+    absolute path and those of the oscillator's and the buffer's models."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sizes_path = folder / "sizes.spice"
     sizes_path.write_text(sizes.render({**sizing.design_values(design), **sizing.device_sizes(kit, design)}))
-    model = model_of(kit, geometry)
-    model_path = transformer_model.write(model, folder)
-    return sizes_path, model_path
+    model_path = transformer_model.write(model_of(kit, geometry), folder)
+    buffer_path = transformer_model.write(model_of(kit, design.buffer_geometry(), name=BUFFER_CELL), folder)
+    return sizes_path, (model_path, buffer_path)
 
 
 def transient(kit, corner_name, design, geometry, folder, code=None, prepared=None, benches=BENCHES):
     """Figures of the tran bench at one corner (one code, or both), or the reasons they are refused."""
     folder = Path(folder)
-    sizes_path, model_path = prepared or prepare(kit, design, geometry, folder)
+    sizes_path, models = prepared or prepare(kit, design, geometry, folder)
     corner = spice.corners()[corner_name]
-    spice.run(bench_deck(kit, corner, "tran", sizes_path, model_path, code, benches), folder)
+    spice.run(bench_deck(kit, corner, "tran", sizes_path, models, code, benches), folder)
     results = {}
     for each in (("low", "high") if code is None else (code,)):
         try:
@@ -238,20 +257,39 @@ def transient(kit, corner_name, design, geometry, folder, code=None, prepared=No
     return results
 
 
+OPERATING_POINT = ("core", "tail", "vb", "replica", "dc_power", "replica_current", "buffer_gate", "buffer_tail", "tail_current", "tail_vdsat")
+
+
 def operating_point(kit, corner_name, design, geometry, folder, code="low", prepared=None):
-    """DC core current (A), tail and gate-bias voltages (V) and DC power (W) of the tran bench's circuit."""
+    """DC figures of the tran bench's circuit: core current (A), tail, gate-bias and replica voltages (V),
+    DC power (W), and the buffer's gate and tail voltages (V) with its tail mirror's current (A) and vdsat (V)."""
     folder = Path(folder)
-    sizes_path, model_path = prepared or prepare(kit, design, geometry, folder)
+    sizes_path, models = prepared or prepare(kit, design, geometry, folder)
     corner = spice.corners()[corner_name]
-    deck = bench_deck(kit, corner, "tran", sizes_path, model_path, code)
+    deck = bench_deck(kit, corner, "tran", sizes_path, models, code)
     start, stop = deck.index(".control"), deck.index(".endc") + len(".endc")
+    device = "@m.xdut.{}.msky130_fd_pr__nfet_01v8[{}]"
     deck = deck[:start] + "\n".join([
         ".control", "set num_threads=1", "op",
         "let core = -i(vcore)", "let tail = v(xdut.tail)", "let vb = v(sct)", "let replica = v(xdut.rs)",
         "let dc_power = -v(vcore) * i(vcore) - v(vbuf) * i(vbuf)",
-        "print core tail vb replica dc_power", ".endc"]) + deck[stop:]
+        f"let replica_current = {device.format('xmr1', 'id')}",
+        "let buffer_gate = v(xdut.bg1)", "let buffer_tail = v(xdut.btail)",
+        f"let tail_current = {device.format('xmt2', 'id')}", f"let tail_vdsat = {device.format('xmt2', 'vdsat')}",
+        f"print {' '.join(OPERATING_POINT)}", ".endc"]) + deck[stop:]
     values = spice.run(deck, folder)
-    return {name: values[name] for name in ("core", "tail", "vb", "replica", "dc_power")}
+    missing = [name for name in OPERATING_POINT if name not in values]
+    if missing:
+        raise StudyError(f"the operating point in {folder} printed no {', '.join(missing)}")
+    return {name: values[name] for name in OPERATING_POINT}
+
+
+def tail_headroom(values):
+    """Volts by which the buffer's tail mirror output sits above its vdsat; negative in triode."""
+    for name in ("buffer_tail", "tail_vdsat"):
+        if name not in values or not math.isfinite(values[name]):
+            raise StudyError(f"the operating point gives no {name}")
+    return values["buffer_tail"] - values["tail_vdsat"]
 
 
 def trim_band(models, found, design, top=TOP, bottom=BOTTOM, steps=12):
@@ -315,9 +353,9 @@ def plan_design(kit, design, geometry, folder, rounds=2, top=TOP, bottom=BOTTOM)
 def loop(kit, corner_name, design, geometry, folder, prepared=None):
     """Figures of the loop bench at one corner for both codes, or the reasons they are refused."""
     folder = Path(folder)
-    sizes_path, model_path = prepared or prepare(kit, design, geometry, folder)
+    sizes_path, models = prepared or prepare(kit, design, geometry, folder)
     corner = spice.corners()[corner_name]
-    spice.run(bench_deck(kit, corner, "loop", sizes_path, model_path), folder)
+    spice.run(bench_deck(kit, corner, "loop", sizes_path, models), folder)
     results = {}
     for code in ("low", "high"):
         try:
@@ -434,7 +472,7 @@ def _run_job(arguments):
     kit, design, shape, folder, key, corner, code, kinds, model_path, sizes_path, benches = arguments
     folder = Path(folder)
     prepared = prepare(kit, design, shape, folder)
-    prepared = (sizes_path or prepared[0], model_path or prepared[1])
+    prepared = (sizes_path or prepared[0], (model_path or prepared[1][0], prepared[1][1]))
     found = {}
     if "tran" in kinds:
         found["tran"] = transient(kit, corner, design, shape, folder, code, prepared, benches or BENCHES)[code]
@@ -520,7 +558,8 @@ def run(kit, work, jobs=7):
     sweep = tail_sweep(kit, design, work / "tails", jobs=jobs)
     design = replace(design, tail_length=pick_tail(sweep))
     design, history = calibrate(kit, design, design.geometry(), work / "band", jobs=jobs)
-    return {"rows": rows, "chosen": chosen["name"], "sweep": sweep, "history": history, "design": design}
+    buffered = size_buffer(kit, design, work / "buffer", jobs=jobs)
+    return {"rows": rows, "chosen": chosen["name"], "sweep": sweep, "history": history, "buffer": buffered, "design": buffered["design"]}
 
 
 def main(argv=None):
@@ -533,6 +572,7 @@ def main(argv=None):
     parser.add_argument("--work", default=str(ROOT / "build/study"))
     parser.add_argument("--jobs", type=int, default=7)
     parser.add_argument("--report", action="store_true", help="run the figures of the committed design instead of the study")
+    parser.add_argument("--buffer", action="store_true", help="size the buffer on the committed core and write the sizes again")
     args = parser.parse_args(argv)
     kit = get_kit("sky130")
     args.work = str(Path(args.work).resolve())
@@ -545,16 +585,245 @@ def main(argv=None):
             figures = value if key[0] == "op" else value[0]
             print(" ".join(str(part) for part in key), " ".join(f"{name}={float(number):.4g}" for name, number in figures.items()), *(value[1][:1] if key[0] != "op" else []))
         print(f"km {found['km']:.4f}, halved tail segment {found['halved']} um")
+        for key in EDGE_CASES:
+            selectivity, transimpedance = found["load"][key]
+            print(f"load {key[0]} {key[1]} selectivity={selectivity:.2f} dB z21_h3={transimpedance:.1f} ohm pair_alone={found['compression'][key]:.2f} dB")
+        return 0
+    if args.buffer:
+        found = size_buffer(kit, sizing.design_from(sizes.read()), Path(args.work) / "buffer", args.jobs)
+        print(f"buffer transformer {found['chosen']}, fingers, coupling and tail ratio {found['choice']}")
+        keep(kit, found, Path(args.work) / "buffer.pickle")
         return 0
     found = run(kit, args.work, args.jobs)
-    Path(args.work).mkdir(parents=True, exist_ok=True)
-    with open(Path(args.work) / "results.pickle", "wb") as handle:
-        pickle.dump(found, handle)
-    path = sizing.write(kit, found["design"])
     print(f"chosen {found['chosen']}: {found['design'].geometry()}")
-    print(f"sizes: {path}")
+    keep(kit, found, Path(args.work) / "results.pickle")
     return 0
 
+
+def keep(kit, found, path):
+    """Pickles a study's results at PATH and writes the sizes file of its design."""
+    import pickle
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "wb") as handle:
+        pickle.dump(found, handle)
+    print(f"sizes: {sizing.write(kit, found['design'])}")
+
+
+
+# the buffer
+
+# drawable buffer transformers, the pair driving the inner winding and the outputs on the outer
+BUFFER_CANDIDATES = {
+    "J": geometry(220, (2, 10), (3, 8)),
+    "K": geometry(250, (3, 8), (3, 8)),
+    "L": geometry(250, (2, 10), (4, 6)),
+    "M": geometry(250, (3, 8), (4, 6)),
+    "N": geometry(220, (2, 8), (4, 6)),
+    "O": {**geometry(250, (3, 10), (3, 8)), "gap": 12.0},
+    "P": {**geometry(230, (3, 8), (3, 6)), "gap": 10.0},
+    "Q": {**geometry(250, (3, 8), (4, 6)), "gap": 10.0},
+}
+
+# the least selectivity of the load: the 20 dB goal of hrr plus 3 dB for the pair's compression
+SELECTIVITY_FLOOR = 23.0
+
+# hrr with the schematic's margin, and the buffer's share of the power at ff
+HRR_AIM = 15.0
+POWER_AIM = 10.8
+
+
+def buffer_corners(kit, design, geometry, folder):
+    """{corner: buffer.Corner} of a buffer transformer with the design's pair."""
+    found = {}
+    for name, corner in spice.corners().items():
+        pair = buffer_device(kit, corner, design, Path(folder) / f"pair_{name}")
+        scale = mim_cap.capacitance(kit.mim_model(corner["cap"]), 10.0, 10.0) / mim_cap.capacitance(kit.mim_model("nom"), 10.0, 10.0)
+        found[name] = buffer.Corner(model_of(kit, geometry, corner["res"], BUFFER_CELL), pair["drain"] + pair["bridge"], scale)
+    return found
+
+
+def buffer_edges(runs):
+    """The fundamentals that the buffer must handle, one for each (corner, code) of tran runs."""
+    edges = []
+    for (corner, code), (figures, reasons) in sorted(runs.items()):
+        name = f"f_{code}_ghz"
+        if name not in figures:
+            raise StudyError(f"the tran run at {corner} with the {code} code gives no frequency: {reasons}")
+        edges.append(buffer.Edge(corner, code, figures[name] * 1e9))
+    return edges
+
+
+def _compare_buffer(arguments):
+    kit, design, name, edges, work = arguments
+    shape = BUFFER_CANDIDATES[name]
+    row = {"name": name, "geometry": shape}
+    try:
+        corners = buffer_corners(kit, design, shape, Path(work) / name)
+        primary, secondary = buffer.tune(corners, edges)
+    except (StudyError, TankError, buffer.BufferError, LayoutError) as error:
+        row["refused"] = str(error)
+        return row
+    model = corners["tt"].model
+    row["model"] = {"lp_nh": model.partial("primary") * 1e9, "ls_nh": model.partial("secondary") * 1e9, "km": model.partial_km()}
+    row["tune"] = (primary, secondary)
+    row["figures"] = buffer.figures(corners, edges, primary, secondary)
+    row["least"] = buffer.least(row["figures"])
+    return row
+
+
+def compare_buffers(kit, design, edges, work, names=None, jobs=4):
+    """Every buffer candidate tuned for the least selectivity over EDGES, with its figures."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    names = names or list(BUFFER_CANDIDATES)
+    with ProcessPoolExecutor(jobs) as pool:
+        return list(pool.map(_compare_buffer, [(kit, design, name, edges, work) for name in names]))
+
+
+def choose_buffer(rows, floor=SELECTIVITY_FLOOR):
+    """The candidate with the largest least transimpedance at the harmonic among those that keep the floor of selectivity."""
+    best = None
+    for row in rows:
+        if "refused" in row or row["least"][0] < floor:
+            continue
+        if best is None or row["least"][1] > best["least"][1]:
+            best = row
+    if best is None:
+        raise StudyError(f"no buffer transformer keeps {floor} dB of selectivity at every band edge")
+    return best
+
+
+# the grid of the buffer's input and tail: coupling caps (fF), tail mirror ratios (even, as
+# a mirror with one reference unit in a row needs above 19) and fingers of each buffer device
+BUFFER_COUPLINGS = (100.0, 150.0, 200.0)
+TAIL_RATIOS = (32, 40)
+BUFFER_FINGERS = (8, 16)
+
+
+def tuned(kit, design, edges, folder):
+    """The design with the buffer's tuning caps chosen for its pair and transformer, and the load's figures."""
+    corners = buffer_corners(kit, design, design.buffer_geometry(), folder)
+    primary, secondary = buffer.tune(corners, edges)
+    design = replace(design, buffer_primary_tune=round(primary * 1e15, 1), buffer_secondary_tune=round(secondary * 1e15, 1))
+    return design, buffer.figures(corners, edges, design.buffer_primary_tune * 1e-15, design.buffer_secondary_tune * 1e-15)
+
+
+def buffer_grid(kit, design, edges, work, couplings=BUFFER_COUPLINGS, ratios=TAIL_RATIOS, fingers=BUFFER_FINGERS, jobs=7):
+    """Transients at every corner and code for each buffer device size, coupling cap and tail ratio."""
+    specs, designs = [], {}
+    for count in fingers:
+        sized, _ = tuned(kit, replace(design, buffer_fingers=count), edges, Path(work) / f"tune_{count}")
+        for coupling in couplings:
+            for ratio in ratios:
+                trial = replace(sized, coupling=coupling, tail_mirror_ratio=ratio)
+                designs[(count, coupling, ratio)] = trial
+                specs += [(kit, trial, trial.geometry(), Path(work) / f"{count}_{coupling}_{ratio}_{corner}_{code}", (count, coupling, ratio, corner, code),
+                           corner, code, ("tran",), None, None, None) for corner in ("tt", "ss", "ff") for code in ("low", "high")]
+    runs = {key: found["tran"] for key, found in run_side_by_side(jobs, specs).items()}
+    return runs, designs
+
+
+def pick_buffer(grid, hrr=HRR_AIM, power=POWER_AIM):
+    """The (fingers, coupling, ratio) with the largest least out_h3 that holds hrr at every corner and code and the power at ff."""
+    best = None
+    for choice in sorted({key[:3] for key in grid}):
+        runs = [grid[(*choice, corner, code)][0] for corner in ("tt", "ss", "ff") for code in ("low", "high")]
+        if not all(run.get("hrr_db", -math.inf) >= hrr for run in runs):
+            continue
+        if max(grid[(*choice, "ff", code)][0].get("power_mw", math.inf) for code in ("low", "high")) > power:
+            continue
+        least = min(run.get("out_h3_mv", 0.0) for run in runs)
+        if best is None or least > best[1]:
+            best = (choice, least)
+    if best is None:
+        raise StudyError(f"no buffer of the grid holds hrr at {hrr} dB with the power under {power} mW at ff")
+    return best
+
+
+EDGE_CASES = [(corner, code) for corner in ("tt", "ss", "ff") for code in ("low", "high")]
+
+
+def size_buffer(kit, design, work, jobs=7):
+    """The buffer on the sized core: transformer, tuning, input and tail, then the band again with its load.
+
+    The band edges of the core's transients set the fundamentals the load must reject. The
+    buffer's input load is fixed capacitance on the primary, so the band is planned and
+    calibrated again once the buffer is sized, and the tuning is solved again on the new edges.
+    """
+    work = Path(work)
+    edges = buffer_edges(transients(kit, design, design.geometry(), work / "edges", EDGE_CASES, jobs))
+    rows = compare_buffers(kit, design, edges, work / "candidates", jobs=min(jobs, len(BUFFER_CANDIDATES)))
+    chosen = choose_buffer(rows)
+    design = design.with_buffer_geometry(chosen["geometry"])
+    grid, designs = buffer_grid(kit, design, edges, work / "grid", jobs=jobs)
+    choice, _ = pick_buffer(grid)
+    design = designs[choice]
+    design, history = calibrate(kit, design, design.geometry(), work / "band", jobs=jobs)
+    final = transients(kit, design, design.geometry(), work / "final", EDGE_CASES, jobs)
+    design, figures = tuned(kit, design, buffer_edges(final), work / "retune")
+    return {"rows": rows, "chosen": chosen["name"], "edges": edges, "grid": grid, "choice": choice, "history": history,
+            "final": final, "load": figures, "design": design}
+
+
+def tran_harmonics(path, name, kick=KICK):
+    """Complex amplitudes (V) of the fundamental and the third harmonic of column NAME of a tran table, and the frequency."""
+    from mostrix import measure
+
+    columns = measure.read_table(path, "time", ("vd", "vg", name))
+    run = measure.Transient(Path(path), columns, kick)
+    return (measure.harmonic(columns["time"], columns[name], run.start, run.stop, 1),
+            measure.harmonic(columns["time"], columns[name], run.start, run.stop, HARMONIC), run.frequency())
+
+
+def pair_alone(kit, corner_name, design, first, third, frequency, folder, periods=12):
+    """What the buffer pair alone does to H3/H1 (dB): the third over the first harmonic of its differential
+    drain current against that of a differential gate drive with complex amplitudes FIRST and THIRD at
+    FREQUENCY. It is zero for a linear pair, and positive where the pair limits the fundamental more
+    than the harmonic.
+
+    The drains are held at vbuf, the tail is the design's mirror fed by its reference current,
+    and the gates sit at the divider's bias. The last four periods are measured.
+    """
+    from mostrix import measure
+
+    if not (abs(first) > 0 and abs(third) > 0 and math.isfinite(frequency) and frequency > 0):
+        raise StudyError(f"no pair drive from {first!r} and {third!r} V at {frequency!r} Hz")
+    corner = spice.corners()[corner_name]
+    values = sizing.device_sizes(kit, design)
+    reference = design.tail_current() / design.tail_mirror_ratio
+    bias = buffer_bias(corner)
+
+    def source(name, plus, minus, amplitude, order):
+        phase = math.degrees(numpy.angle(amplitude)) + 90
+        return f"{name} {plus} {minus} dc 0 sin(0 {abs(amplitude) / 2:.9g} {order * frequency:.9g} 0 0 {phase:.6g})"
+
+    stop = periods / frequency
+    step = 1 / (frequency * 200)
+    deck = "\n".join([
+        "* buffer pair alone", spice.header(kit, corner),
+        "Vbuf vbuf 0 {vdd}", f"Iref vbuf bref {reference:.9g}",
+        f"XMT1 bref bref 0 0 sky130_fd_pr__nfet_01v8 L={values['mt_l']} W={values['mt_in_w']} nf={values['mt_in_nf']} {devices.JUNCTIONS}",
+        f"XMT2 btail bref 0 0 sky130_fd_pr__nfet_01v8 L={values['mt_l']} W={values['mt_out_w']} nf={values['mt_out_nf']} {devices.JUNCTIONS}",
+        f"XMB1 d1 g1 btail 0 sky130_fd_pr__nfet_01v8 L={values['buf_l']} W={values['buf_w']} nf={values['buf_nf']} {devices.JUNCTIONS}",
+        f"XMB2 d2 g2 btail 0 sky130_fd_pr__nfet_01v8 L={values['buf_l']} W={values['buf_w']} nf={values['buf_nf']} {devices.JUNCTIONS}",
+        "Vd1 d1 0 {vdd}", "Vd2 d2 0 {vdd}", f"Vbias gm 0 {bias:.9g}",
+        source("Vf1", "g1a", "gm", first, 1), source("Vh1", "g1", "g1a", third, HARMONIC),
+        source("Vf2", "g2a", "gm", -first, 1), source("Vh2", "g2", "g2a", -third, HARMONIC),
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "linearize",
+        "let drive = v(g1) - v(g2)", "let current = i(vd2) - i(vd1)",
+        "wrdata pair.txt drive current", ".endc", ".end",
+    ]) + "\n"
+    spice.run(deck, folder)
+    columns = measure.read_table(Path(folder) / "pair.txt", "time", ("drive", "current"))
+    start = stop - 4 / frequency
+    ratios = []
+    for name in ("drive", "current"):
+        one = measure.harmonic(columns["time"], columns[name], start, stop, 1, periods=4)
+        three = measure.harmonic(columns["time"], columns[name], start, stop, HARMONIC, periods=4)
+        ratios.append(abs(three) / abs(one))
+    return 20 * math.log10(ratios[1] / ratios[0])
 
 
 # figures of the chosen design
@@ -608,8 +877,29 @@ def faulted_benches(patch, folder):
     return out.parent
 
 
+def patched_sizes(patch, folder):
+    """A copy of the committed sizes file with PATCH applied, as signoff plants a fault."""
+    import shutil
+    import subprocess
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    (folder / "mostrix/lo").mkdir(parents=True)
+    shutil.copy(sizes.PATH, folder / "mostrix/lo/sizes.spice")
+    result = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise StudyError(f"{patch} does not apply: {result.stdout}{result.stderr}")
+    return folder / "mostrix/lo/sizes.spice"
+
+
+# the buffer's primary tuning cap times these, to find the least detuning that fails hrr
+DETUNINGS = (0.3, 0.45, 0.6, 0.8, 1.25, 1.5, 1.75, 2.0, 2.5, 3.0)
+
+
 def report(kit, work, jobs=5):
-    """Runs behind the study's tables: operating points, km moved by 0.03, and both faults at every corner."""
+    """Runs behind the study's tables: operating points, km moved by 0.03, the three faults at every corner,
+    the buffer's primary tuning cap detuned, and the buffer's compression at every corner and code."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     design = sizing.design_from(sizes.read())
@@ -617,18 +907,38 @@ def report(kit, work, jobs=5):
     km = model.partial_km()
     nominal = transformer_model.write(model, work / "nominal")
     specs = [(("op", corner, code), corner, code, None, None, "op", None) for corner in ("tt", "ss", "ff") for code in ("low", "high")]
+    specs += [(("tran", corner, code), corner, code, None, None, "tran", None) for corner, code in EDGE_CASES]
     for delta in (-0.03, 0.03):
         path = scaled_coupling(nominal, (km + delta) / km, work / f"km{delta:+.2f}.spice")
         specs += [(("km", delta, corner, code), corner, code, str(path), None, "tran", None) for corner in ("ss", "ff") for code in ("low", "high")]
     values = sizes.read()
-    values["tail_l"] = halved_tail(kit, design.tail_length)
-    halved = work / "halved.spice"
-    halved.write_text(sizes.render(values))
-    specs += [(("tail", corner, code), corner, code, None, str(halved), "tran", None) for corner in ("tt", "ss", "ff") for code in ("low", "high")]
+    values["tail_l"] = halved = halved_tail(kit, design.tail_length)
+    halved_path = work / "halved.spice"
+    halved_path.write_text(sizes.render(values))
+    specs += [(("tail", corner, code), corner, code, None, str(halved_path), "tran", None) for corner in ("tt", "ss", "ff") for code in ("low", "high")]
     benches = faulted_benches("tests/cases/faults/bank_unit_missized.patch", work / "missized")
     specs += [(("bank", corner, "low"), corner, "low", None, None, "tran", str(benches)) for corner in ("tt", "ss", "ff")]
+    detuned = patched_sizes("tests/cases/faults/buffer_cap_detuned.patch", work / "detuned")
+    specs += [(("detuned", corner, code), corner, code, None, str(detuned), "tran", None) for corner, code in EDGE_CASES]
+    for factor in DETUNINGS:
+        values = sizes.read()
+        values["tune_p_side"] = mim_cap.square_side(kit, design.buffer_primary_tune * factor)
+        path = work / f"detune{factor}.spice"
+        path.write_text(sizes.render(values))
+        specs += [(("detune", factor, corner, code), corner, code, None, str(path), "tran", None) for corner, code in EDGE_CASES]
     found = cases(kit, design, work, specs, jobs)
-    return {"km": km, "halved": values["tail_l"], "runs": found}
+
+    # the load's selectivity at each transient's frequency, and the compression of the pair alone
+    runs = {(corner, code): found[("tran", corner, code)] for corner, code in EDGE_CASES}
+    edges = buffer_edges(runs)
+    corners = buffer_corners(kit, design, design.buffer_geometry(), work / "load")
+    load = buffer.figures(corners, edges, design.buffer_primary_tune * 1e-15, design.buffer_secondary_tune * 1e-15)
+    compression = {}
+    for corner, code in EDGE_CASES:
+        table = work / f"tran_{corner}_{code}" / f"tran_{code}.txt"
+        first, third, frequency = tran_harmonics(table, "vin")
+        compression[(corner, code)] = pair_alone(kit, corner, design, first, third, frequency, work / f"pair_{corner}_{code}")
+    return {"km": km, "halved": halved, "runs": found, "load": load, "compression": compression}
 
 
 if __name__ == "__main__":

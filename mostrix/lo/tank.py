@@ -206,6 +206,19 @@ def _check_branch(branch):
     return first, second, float(capacitance), float(resistance)
 
 
+def _check_resistor(resistor):
+    if not (isinstance(resistor, (tuple, list)) and len(resistor) == 3):
+        raise TankError(f"resistor {resistor!r} is not (node_a, node_b, R)")
+    first, second, resistance = resistor
+    for node in (first, second):
+        _check_node(node, f"resistor {resistor!r}", NODES + (GROUND,))
+    if first == second:
+        raise TankError(f"resistor {resistor!r} joins a node to itself")
+    if not (isinstance(resistance, (int, float)) and math.isfinite(resistance) and resistance > 0):
+        raise TankError(f"resistor {resistor!r} is not a positive number of ohm")
+    return first, second, float(resistance)
+
+
 def _stamp(matrix, first, second, admittance):
     one = NODES.index(first) if first in NODES else None
     two = NODES.index(second) if second in NODES else None
@@ -221,15 +234,17 @@ def _stamp(matrix, first, second, admittance):
 class Tank:
     """The transformer with the caller's branches, over the nodes p1, p2, s1 and s2.
 
-    BRANCHES are (node_a, node_b, C, R_series) with "0" for ground. PRIMARY and SECONDARY are
-    the capacitance added from each primary and each secondary terminal to ground, which the
+    BRANCHES are (node_a, node_b, C, R_series) with "0" for ground, and RESISTORS are
+    (node_a, node_b, R), such as a load across the secondary. PRIMARY and SECONDARY are the
+    capacitance added from each primary and each secondary terminal to ground, which the
     solver sizes. They may be negative while it searches.
     """
 
-    def __init__(self, model, branches=(), primary=0.0, secondary=0.0):
+    def __init__(self, model, branches=(), primary=0.0, secondary=0.0, resistors=()):
         self.halves = _check_model(model)
         self.model = model
         self.branches = [_check_branch(branch) for branch in branches]
+        self.resistors = [_check_resistor(resistor) for resistor in resistors]
         for name, value in (("primary", primary), ("secondary", secondary)):
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise TankError(f"the {name} capacitance {value!r} is not a number")
@@ -276,6 +291,8 @@ class Tank:
         for first, second, value, resistance in self.capacitors():
             if value:
                 _stamp(matrix, first, second, 1 / (resistance + 1 / (1j * omega * value)))
+        for first, second, resistance in self.resistors:
+            _stamp(matrix, first, second, 1 / resistance)
         return matrix
 
     def voltages(self, frequency):
@@ -303,6 +320,11 @@ class Tank:
             raise TankError(f"the gates {gates!r} are not two secondary terminals")
         found = self.voltages(frequency)
         return found[gates[0]] - found[gates[1]]
+
+    def transimpedance(self, frequency):
+        """Differential secondary voltage per unit differential primary current (ohm)."""
+        found = self.voltages(frequency)
+        return found["s1"] - found["s2"]
 
     def resonances(self, low, high, points=GRID_POINTS):
         return resonances(self.drain_impedance, low, high, points)

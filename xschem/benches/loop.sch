@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {loop bench: both gate wires broken between the transformer's secondary and lo_core's gate ports, driven antisymmetrically, by Tian's voltage and current injection, at the lowest and the highest code} -600 -500 0 0 0.3 0.3 {}
+T {loop bench: lo_core on the models of both transformers, both gate wires broken between the transformer's secondary and lo_core's gate ports, driven antisymmetrically, by Tian's voltage and current injection, at the lowest and the highest code} -600 -500 0 0 0.3 0.3 {}
 C {vsource.sym} -600 0 0 0 {name=Vcore value=\{vcore\}}
 C {lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=vcore}
 C {lab_pin.sym} -600 30 0 0 {name=l2 sig_type=std_logic lab=0}
@@ -64,6 +64,28 @@ C {lab_pin.sym} 520 -40 0 1 {name=l30 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 520 0 0 1 {name=l31 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 520 40 0 1 {name=l32 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 520 80 0 1 {name=l33 sig_type=std_logic lab=band4}
+C {lo_transformer.sym} -100 500 0 0 {name=xtb model=transformer_buf_model}
+C {lab_pin.sym} -200 440 0 0 {name=lb11 sig_type=std_logic lab=bd1}
+C {lab_pin.sym} -200 480 0 0 {name=lb12 sig_type=std_logic lab=bd2}
+C {lab_pin.sym} -200 520 0 0 {name=lb13 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 0 440 0 1 {name=lb14 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 480 0 1 {name=lb15 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 0 520 0 1 {name=lb16 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 600 0 0 {name=lb17 sig_type=std_logic lab=0}
+T {the next stage's input: 100 fF on each output and 2 kOhm across} 100 400 0 0 0.2 0.2 {}
+C {capa.sym} 150 500 0 0 {name=Cload1 value=100f}
+C {lab_pin.sym} 150 470 0 0 {name=lb18 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 150 530 0 0 {name=lb19 sig_type=std_logic lab=0}
+C {capa.sym} 250 500 0 0 {name=Cload2 value=100f}
+C {lab_pin.sym} 250 470 0 0 {name=lb20 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 250 530 0 0 {name=lb21 sig_type=std_logic lab=0}
+C {res.sym} 350 500 0 0 {name=Rload value=2k}
+C {lab_pin.sym} 350 470 0 0 {name=lb22 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 350 530 0 0 {name=lb23 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 520 120 0 1 {name=lb24 sig_type=std_logic lab=bd1}
+C {lab_pin.sym} 520 160 0 1 {name=lb25 sig_type=std_logic lab=bd2}
+C {lab_pin.sym} 520 200 0 1 {name=lb26 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 520 240 0 1 {name=lb27 sig_type=std_logic lab=outn}
 C {code_shown.sym} -600 400 0 0 {name=control only_toplevel=true value=".control
 set num_threads=1
 set wr_singlescale

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tran bench: lo_core on the transformer model, 80 ns from a 100 uV differential kick on the gates, at the lowest code (every unit on) and the highest (every unit off)} -600 -500 0 0 0.3 0.3 {}
+T {tran bench: lo_core on the models of both transformers, with the next stage's input on the buffer's outputs, 80 ns from a 100 uV differential kick on the gates, at the lowest code (every unit on) and the highest (every unit off)} -600 -500 0 0 0.3 0.3 {}
 C {vsource.sym} -600 0 0 0 {name=Vcore value=\{vcore\}}
 C {lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=vcore}
 C {lab_pin.sym} -600 30 0 0 {name=l2 sig_type=std_logic lab=0}
@@ -58,6 +58,28 @@ C {lab_pin.sym} 520 -40 0 1 {name=l30 sig_type=std_logic lab=band1}
 C {lab_pin.sym} 520 0 0 1 {name=l31 sig_type=std_logic lab=band2}
 C {lab_pin.sym} 520 40 0 1 {name=l32 sig_type=std_logic lab=band3}
 C {lab_pin.sym} 520 80 0 1 {name=l33 sig_type=std_logic lab=band4}
+C {lo_transformer.sym} -100 500 0 0 {name=xtb model=transformer_buf_model}
+C {lab_pin.sym} -200 440 0 0 {name=lb11 sig_type=std_logic lab=bd1}
+C {lab_pin.sym} -200 480 0 0 {name=lb12 sig_type=std_logic lab=bd2}
+C {lab_pin.sym} -200 520 0 0 {name=lb13 sig_type=std_logic lab=vbuf}
+C {lab_pin.sym} 0 440 0 1 {name=lb14 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 480 0 1 {name=lb15 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 0 520 0 1 {name=lb16 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 600 0 0 {name=lb17 sig_type=std_logic lab=0}
+T {the next stage's input: 100 fF on each output and 2 kOhm across} 100 400 0 0 0.2 0.2 {}
+C {capa.sym} 150 500 0 0 {name=Cload1 value=100f}
+C {lab_pin.sym} 150 470 0 0 {name=lb18 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 150 530 0 0 {name=lb19 sig_type=std_logic lab=0}
+C {capa.sym} 250 500 0 0 {name=Cload2 value=100f}
+C {lab_pin.sym} 250 470 0 0 {name=lb20 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 250 530 0 0 {name=lb21 sig_type=std_logic lab=0}
+C {res.sym} 350 500 0 0 {name=Rload value=2k}
+C {lab_pin.sym} 350 470 0 0 {name=lb22 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 350 530 0 0 {name=lb23 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 520 120 0 1 {name=lb24 sig_type=std_logic lab=bd1}
+C {lab_pin.sym} 520 160 0 1 {name=lb25 sig_type=std_logic lab=bd2}
+C {lab_pin.sym} 520 200 0 1 {name=lb26 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 520 240 0 1 {name=lb27 sig_type=std_logic lab=outn}
 C {code_shown.sym} -600 400 0 0 {name=control only_toplevel=true value=".control
 set num_threads=1
 set wr_singlescale
@@ -67,6 +89,8 @@ foreach code low high
   linearize
   let vd = v(p1) - v(p2)
   let vg = v(s1) - v(s2)
+  let vin = v(xdut.bg1) - v(xdut.bg2)
+  let vout = v(outp) - v(outn)
   let power = -v(vcore) * i(vcore) - v(vbuf) * i(vbuf)
   let stress_gd1 = v(s2) - v(p1)
   let stress_gs1 = v(s2) - v(xdut.tail)
@@ -74,6 +98,12 @@ foreach code low high
   let stress_gd2 = v(s1) - v(p2)
   let stress_gs2 = v(s1) - v(xdut.tail)
   let stress_ds2 = v(p2) - v(xdut.tail)
+  let stress_b1_gs = v(xdut.bg1) - v(xdut.btail)
+  let stress_b1_gd = v(xdut.bg1) - v(bd1)
+  let stress_b1_ds = v(bd1) - v(xdut.btail)
+  let stress_b2_gs = v(xdut.bg2) - v(xdut.btail)
+  let stress_b2_gd = v(xdut.bg2) - v(bd2)
+  let stress_b2_ds = v(bd2) - v(xdut.btail)
   let stress_cs1_ds0 = v(xdut.xcs1.x0)
   let stress_cs1_gd0 = v(band0) - v(xdut.xcs1.x0)
   let stress_cs1_ds1 = v(xdut.xcs1.x1)
@@ -114,7 +144,7 @@ foreach code low high
   let stress_cp2_gd3 = v(band3) - v(xdut.xcp2.x3)
   let stress_cp2_ds4 = v(xdut.xcp2.x4)
   let stress_cp2_gd4 = v(band4) - v(xdut.xcp2.x4)
-  wrdata tran_\{$code\}.txt vd vg power stress_gd1 stress_gs1 stress_ds1 stress_gd2 stress_gs2 stress_ds2 stress_cs1_ds0 stress_cs1_gd0 stress_cs1_ds1 stress_cs1_gd1 stress_cs1_ds2 stress_cs1_gd2 stress_cs1_ds3 stress_cs1_gd3 stress_cs1_ds4 stress_cs1_gd4 stress_cs2_ds0 stress_cs2_gd0 stress_cs2_ds1 stress_cs2_gd1 stress_cs2_ds2 stress_cs2_gd2 stress_cs2_ds3 stress_cs2_gd3 stress_cs2_ds4 stress_cs2_gd4 stress_cp1_ds0 stress_cp1_gd0 stress_cp1_ds1 stress_cp1_gd1 stress_cp1_ds2 stress_cp1_gd2 stress_cp1_ds3 stress_cp1_gd3 stress_cp1_ds4 stress_cp1_gd4 stress_cp2_ds0 stress_cp2_gd0 stress_cp2_ds1 stress_cp2_gd1 stress_cp2_ds2 stress_cp2_gd2 stress_cp2_ds3 stress_cp2_gd3 stress_cp2_ds4 stress_cp2_gd4
+  wrdata tran_\{$code\}.txt vd vg vin vout power stress_gd1 stress_gs1 stress_ds1 stress_gd2 stress_gs2 stress_ds2 stress_b1_gs stress_b1_gd stress_b1_ds stress_b2_gs stress_b2_gd stress_b2_ds stress_cs1_ds0 stress_cs1_gd0 stress_cs1_ds1 stress_cs1_gd1 stress_cs1_ds2 stress_cs1_gd2 stress_cs1_ds3 stress_cs1_gd3 stress_cs1_ds4 stress_cs1_gd4 stress_cs2_ds0 stress_cs2_gd0 stress_cs2_ds1 stress_cs2_gd1 stress_cs2_ds2 stress_cs2_gd2 stress_cs2_ds3 stress_cs2_gd3 stress_cs2_ds4 stress_cs2_gd4 stress_cp1_ds0 stress_cp1_gd0 stress_cp1_ds1 stress_cp1_gd1 stress_cp1_ds2 stress_cp1_gd2 stress_cp1_ds3 stress_cp1_gd3 stress_cp1_ds4 stress_cp1_gd4 stress_cp2_ds0 stress_cp2_gd0 stress_cp2_ds1 stress_cp2_gd1 stress_cp2_ds2 stress_cp2_gd2 stress_cp2_ds3 stress_cp2_gd3 stress_cp2_ds4 stress_cp2_gd4
   * a tran after another starts from its last state, even with op, unless the circuit is reset
   reset
   alter vband0 dc = 0

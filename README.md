@@ -34,14 +34,15 @@ The flow needs these tools on PATH, with the SKY130 kit under `$PDK_ROOT` (defau
 and `signoff run signoff/lo_sky130.toml` and fails when either fails. Only a last line of
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints on every run. The oscillator's configuration ends OPEN for
-now, because its layout, its buffer and two of its benches are not built yet.
+now, because its layout and three of its benches (kick, mc and pn) are not built yet.
 
 ## The oscillator
 
-The oscillator core is sized in code by a study that writes every device size into
+The oscillator core and its buffer are sized in code by a study that writes every device size into
 `mostrix/lo/sizes.spice`, which the lo_core schematic includes. The study runs outside CI:
 
-    make study          # 24 minutes on 8 cores: candidates, tail, band; rewrites the sizes file
+    make study          # the whole study: candidates, tail, band, then the buffer; rewrites the sizes file
+    make study-buffer   # 28 minutes on 8 cores: the buffer on the committed core, then the band again with its load
     make study-report   # the runs behind the sizing document's tables for the committed sizes
 
 The document Sizing of the oscillator core, in doc/, tells the study and gives its figures.
@@ -82,4 +83,4 @@ The document Sizing of the oscillator core, in doc/, tells the study and gives i
 | transformer_min, transformer_max, transformer_lead31 | further sizes of transformer; transformer_lead31 holds the centre tap's landing at a 31 um lead | p1 p2 pct s1 s2 sct |
 | transformer_lo | the oscillator's transformer, 400 um square: a 4-turn secondary of 10 um around a 2-turn primary of 12 um | p1 p2 pct s1 s2 sct |
 | transformer_buf | the buffer's transformer, 250 um square: a 3-turn secondary of 8 um around a 4-turn primary of 6 um | p1 p2 pct s1 s2 sct |
-| lo_core | the oscillator core, schematic only so far: cross-coupled pair, tail, replica bias, two binary banks a side, padding and the buffer's input load; its transformer is a lumped model in the benches | p1 p2 s1 s2 sct vcore vbuf vss ibias band0 to band4 |
+| lo_core | the oscillator core and its buffer, schematic only so far: cross-coupled pair, tail, replica bias, two binary banks a side, padding, and the buffer pair with its coupling caps, gate bias, tail mirror and tuning caps; both transformers are lumped models in the benches | p1 p2 s1 s2 sct vcore vbuf vss ibias band0 to band4 bd1 bd2 outp outn |
