@@ -88,45 +88,40 @@ class Design:
     tail_mirror_fingers: int = 4
     tail_mirror_ratio: int = 32
 
-    def geometry(self):
-        """The transformer as transformer.draw takes it."""
+    def _geometry(self, prefix):
+        def field(name):
+            return getattr(self, prefix + name)
+
         return {
-            "outer": self.outer, "gap": self.gap, "lead": self.lead,
-            "primary": {"turns": self.primary_turns, "width": self.primary_width, "spacing": self.primary_spacing},
-            "secondary": {"turns": self.secondary_turns, "width": self.secondary_width, "spacing": self.secondary_spacing},
+            "outer": field("outer"), "gap": field("gap"), "lead": field("lead"),
+            **{winding: {key: field(f"{winding}_{key}") for key in ("turns", "width", "spacing")} for winding in ("primary", "secondary")},
         }
+
+    def _with_geometry(self, prefix, geometry):
+        from dataclasses import replace
+
+        values = {f"{prefix}{key}": geometry[key] for key in ("outer", "gap", "lead")}
+        for winding in ("primary", "secondary"):
+            values.update({f"{prefix}{winding}_{key}": geometry[winding][key] for key in ("turns", "width", "spacing")})
+        return replace(self, **values)
+
+    def geometry(self):
+        """The oscillator's transformer as transformer.draw takes it."""
+        return self._geometry("")
+
+    def with_geometry(self, geometry):
+        return self._with_geometry("", geometry)
 
     def buffer_geometry(self):
         """The buffer's transformer as transformer.draw takes it."""
-        return {
-            "outer": self.buffer_outer, "gap": self.buffer_gap, "lead": self.buffer_lead,
-            "primary": {"turns": self.buffer_primary_turns, "width": self.buffer_primary_width, "spacing": self.buffer_primary_spacing},
-            "secondary": {"turns": self.buffer_secondary_turns, "width": self.buffer_secondary_width, "spacing": self.buffer_secondary_spacing},
-        }
+        return self._geometry("buffer_")
 
     def with_buffer_geometry(self, geometry):
-        from dataclasses import replace
-
-        return replace(
-            self, buffer_outer=geometry["outer"], buffer_gap=geometry["gap"], buffer_lead=geometry["lead"],
-            buffer_primary_turns=geometry["primary"]["turns"], buffer_primary_width=geometry["primary"]["width"],
-            buffer_primary_spacing=geometry["primary"]["spacing"], buffer_secondary_turns=geometry["secondary"]["turns"],
-            buffer_secondary_width=geometry["secondary"]["width"], buffer_secondary_spacing=geometry["secondary"]["spacing"],
-        )
+        return self._with_geometry("buffer_", geometry)
 
     def tail_current(self, reference=IBIAS):
         """The buffer's tail current (A): its mirror's share of the reference, times its ratio."""
         return reference / 2 * self.tail_mirror_ratio
-
-    def with_geometry(self, geometry):
-        from dataclasses import replace
-
-        return replace(
-            self, outer=geometry["outer"], gap=geometry["gap"], lead=geometry["lead"],
-            primary_turns=geometry["primary"]["turns"], primary_width=geometry["primary"]["width"], primary_spacing=geometry["primary"]["spacing"],
-            secondary_turns=geometry["secondary"]["turns"], secondary_width=geometry["secondary"]["width"], secondary_spacing=geometry["secondary"]["spacing"],
-        )
-
 
 def device_sizes(kit, design):
     """{parameter: value} of every device of lo_core, refused where a primitive can't draw it."""

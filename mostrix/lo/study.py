@@ -67,13 +67,18 @@ def buffer_device(kit, corner, design, folder):
                         corner["vdd"], buffer_bias(corner), BUFFER_SOURCE, folder)
 
 
+def mim_scale(kit, corner):
+    """MIM capacitance at the corner's cap corner against its nominal value."""
+    return mim_cap.capacitance(kit.mim_model(corner["cap"]), 10.0, 10.0) / mim_cap.capacitance(kit.mim_model("nom"), 10.0, 10.0)
+
+
 def corner_devices(kit, corner, design, folder, vb=1.15, tail=0.3):
     """Capacitance (F) of the pair and the buffer load, and of each bank's units per fF of MIM, at one corner."""
     folder = Path(folder)
     pair = devices.pair(kit, corner, design, vb, tail, folder / "pair")
     buffer = buffer_device(kit, corner, design, folder / "buffer")
     gate = buffer["gate"] + buffer["bridge"]
-    scale = mim_cap.capacitance(kit.mim_model(corner["cap"]), 10.0, 10.0) / mim_cap.capacitance(kit.mim_model("nom"), 10.0, 10.0)
+    scale = mim_scale(kit, corner)
     coupling = mim_cap.capacitance(kit.mim_model(corner["cap"]), *(2 * [mim_cap.square_side(kit, design.coupling)])) * 1e-15
     units = {}
     for side, (unit, width, fingers) in bank_choices(design).items():
@@ -638,7 +643,7 @@ def buffer_corners(kit, design, geometry, folder):
     found = {}
     for name, corner in spice.corners().items():
         pair = buffer_device(kit, corner, design, Path(folder) / f"pair_{name}")
-        scale = mim_cap.capacitance(kit.mim_model(corner["cap"]), 10.0, 10.0) / mim_cap.capacitance(kit.mim_model("nom"), 10.0, 10.0)
+        scale = mim_scale(kit, corner)
         found[name] = buffer.Corner(model_of(kit, geometry, corner["res"], BUFFER_CELL), pair["drain"] + pair["bridge"], scale)
     return found
 
