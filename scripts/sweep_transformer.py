@@ -15,7 +15,8 @@ from mostrix.kits import get_kit  # noqa: E402
 
 # Fixed sizes drawn with the random ones. The first two put the centre tap's met5 of the
 # first generator 1.0 and 0.93 um from ring 0, and the third overlapped it. The narrow ones
-# hold the tap's landing at its least met5 area.
+# hold the tap's landing at its least met5 area. The side ones bring the leads out on one
+# side at the block's sizes and at both ends of the widths.
 NAMED_SIZES = {
     "sweep_lead31": {
         "outer": 400.0, "gap": 10.0, "lead": 31.0,
@@ -43,6 +44,10 @@ NAMED_SIZES = {
         "secondary": {"turns": 4, "width": 1.6, "spacing": 1.6},
     },
 }
+for _name, _base in (("lead31", "sweep_lead31"), ("narrow3", "sweep_narrow3"), ("narrow4", "sweep_narrow4")):
+    NAMED_SIZES[f"sweep_side_{_name}"] = {**NAMED_SIZES[_base], "leads": "one_side"}
+for _cell in ("transformer_lo", "transformer_buf"):
+    NAMED_SIZES[f"sweep_side_{_cell.split('_')[1]}"] = dict(transformer.SIGNED_OFF[_cell])
 
 PORTS = " ".join(transformer.PORTS)
 
@@ -86,7 +91,7 @@ def describe(size):
         return f"{spec['turns']} x {spec['width']:g} at {spec['spacing']:g}"
 
     return (f"outer {size['outer']:g}, gap {size['gap']:g}, lead {size['lead']:g}, "
-            f"secondary {winding(size['secondary'])}, primary {winding(size['primary'])}")
+            f"secondary {winding(size['secondary'])}, primary {winding(size['primary'])}, leads {size.get('leads', 'two_sides')}")
 
 
 def main(argv=None):
@@ -126,7 +131,7 @@ def main(argv=None):
         print(f"{name}: {describe(size)}")
         layout = db.Layout()
         layout.dbu = 0.001
-        transformer.draw(kit, layout, name, size["outer"], size["gap"], size["lead"], size["primary"], size["secondary"])
+        transformer.draw(kit, layout, name, size["outer"], size["gap"], size["lead"], size["primary"], size["secondary"], size.get("leads", "two_sides"))
         layout.write(str(out / "gds" / f"{name}.gds"))
         (out / "netlist" / f"{name}.spice").write_text(schematic(name, size))
     config = out / "sweep.toml"

@@ -75,6 +75,41 @@ def test_primary_turns_to_face_left(kit):
     assert windings["secondary"].halves[0][0].y0 < -windings["secondary"].outer / 2
 
 
+# the least outer size that holds the primary's centre tap with leads on one side
+ONE_SIDE_TAP = {
+    "outer": 340.0, "gap": 5.6, "lead": 23.6, "leads": "one_side",
+    "primary": {"turns": 4, "width": 8.0, "spacing": 1.6}, "secondary": {"turns": 3, "width": 20.0, "spacing": 1.6},
+}
+
+
+def pins(layout, cell, kit):
+    return {shape.text_string: shape.text.trans.disp.to_dtype(layout.dbu)
+            for shape in cell.shapes(layout.layer(*kit.layer("met5_label"))).each()}
+
+
+@pytest.mark.parametrize("cell", ["transformer_lo", "transformer_buf"])
+def test_leads_on_one_side(kit, cell):
+    layout, top, windings = drawn(kit, cell, **transformer.SIGNED_OFF[cell])
+    found = pins(layout, top, kit)
+    # the four terminals on the bottom edge, each pin a lead's width tall
+    spec = transformer.SIGNED_OFF[cell]
+    widths = {"p": spec["primary"]["width"], "s": spec["secondary"]["width"]}
+    edges = [found[name].y - widths[name[0]] / 2 for name in ("p1", "p2", "s1", "s2")]
+    assert max(edges) - min(edges) < 1e-6
+    assert found["pct"].y > 0 > found["p1"].y
+
+    # each drain beside the opposite gate, the primary's leads outside the secondary's
+    assert found["p1"].x < found["s1"].x < found["s2"].x < found["p2"].x
+    assert abs(found["p1"].x + found["p2"].x) < 1e-6
+    assert found["s2"].x - found["p1"].x <= 50.0
+    assert found["p2"].x - found["s1"].x <= 50.0
+
+    # the model sees the leads' jog, which runs on met4 under the secondary
+    lead = windings["primary"].halves[0][:4]
+    assert [segment.layer for segment in lead][:3] == ["met5", "met4", "met4"]
+    assert lead[2].y0 == lead[2].y1 and lead[2].x1 > lead[2].x0
+
+
 @pytest.mark.parametrize("changes, message", [
     ({"secondary": {"turns": 5, "width": 8.0, "spacing": 2.0}}, "secondary turns = 5 must be a whole number from 1 to 4"),
     ({"primary": {"turns": 0, "width": 8.0, "spacing": 2.0}}, "primary turns = 0 must be a whole number from 1 to 4"),
@@ -106,6 +141,9 @@ def test_primary_turns_to_face_left(kit):
     ({"secondary": {"turns": 4, "width": "8", "spacing": 2.0}}, r"secondary width = '8' is not a finite number of um"),
     ({"primary": {"turns": 2, "width": 8.0}}, r"primary = .* must give exactly turns, width and spacing"),
     ({"primary": {"turns": 2, "width": 8.0, "spacing": 2.0, "shield": True}}, r"primary = .* must give exactly turns, width and spacing"),
+    ({"leads": "left"}, r"leads = 'left' must be one of two_sides, one_side"),
+    # leads on one side: the primary's centre tap one step past its hole
+    (dict(ONE_SIDE_TAP, outer=339.99), r"primary's centre tap at x = 58.800 um, past the 58.795 um .* primary's 128.790 um hole"),
 ])
 def test_refuses_what_it_cannot_draw(kit, changes, message):
     with pytest.raises(LayoutError, match=message):
@@ -114,6 +152,7 @@ def test_refuses_what_it_cannot_draw(kit, changes, message):
 
 # just inside each end that the signed-off cells do not hold
 @pytest.mark.parametrize("changes", [
+    ONE_SIDE_TAP,
     {"gap": 5.6, "lead": 19.6},
     {"lead": 11.6, "primary": {"turns": 2, "width": 2.0, "spacing": 2.0}},
     {"outer": 156.0, "lead": 11.6, "primary": {"turns": 1, "width": 1.6, "spacing": 1.6}},
@@ -146,6 +185,7 @@ def test_random_sizes_are_repeatable_and_accepted(kit):
     for size in sizes:
         transformer.check(kit, **size)
     assert {size["secondary"]["turns"] for size in sizes} == {1, 2, 3, 4}
+    assert {size["leads"] for size in sizes} == set(transformer.LEADS)
 
 
 # Windings drawn over the accepted range, read back as metal
@@ -224,7 +264,7 @@ class Conductor:
 def geometry_faults(kit, size):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell, windings = transformer.draw(kit, layout, "probe", size["outer"], size["gap"], size["lead"], size["primary"], size["secondary"])
+    cell, windings = transformer.draw(kit, layout, "probe", **size)
     conductor = Conductor(kit, layout, cell)
     faults = []
 
@@ -260,17 +300,18 @@ def geometry_faults(kit, size):
 def corner_sizes(kit):
     """Both ends of width and outer, every turn count, the least spacing, gap and lead, where check() accepts them."""
     sizes = {}
-    for outer, secondary_turns, primary_turns, secondary_width, primary_width in itertools.product(
-            (transformer.OUTER_MIN, transformer.OUTER_MAX), range(1, 5), range(1, 5), (1.6, transformer.WIDTH_MAX), (1.6, transformer.WIDTH_MAX)):
+    for outer, secondary_turns, primary_turns, secondary_width, primary_width, leads in itertools.product(
+            (transformer.OUTER_MIN, transformer.OUTER_MAX), range(1, 5), range(1, 5), (1.6, transformer.WIDTH_MAX), (1.6, transformer.WIDTH_MAX),
+            transformer.LEADS):
         primary = {"turns": primary_turns, "width": primary_width, "spacing": 1.6}
         secondary = {"turns": secondary_turns, "width": secondary_width, "spacing": 1.6}
         size = {"outer": outer, "gap": transformer.least_gap(kit, primary), "lead": transformer.least_lead(kit, primary, secondary)[0],
-                "primary": primary, "secondary": secondary}
+                "primary": primary, "secondary": secondary, "leads": leads}
         try:
             transformer.check(kit, **size)
         except LayoutError:
             continue
-        sizes[f"corner_{outer:g}_s{secondary_turns}x{secondary_width:g}_p{primary_turns}x{primary_width:g}"] = size
+        sizes[f"corner_{outer:g}_s{secondary_turns}x{secondary_width:g}_p{primary_turns}x{primary_width:g}_{leads}"] = size
     return sizes
 
 
@@ -293,10 +334,24 @@ def geometry_sizes():
 def test_corners_hold_every_turn_count(kit):
     corners = corner_sizes(kit)
     assert len(corners) > 30
-    for winding in ("primary", "secondary"):
-        assert {size[winding]["turns"] for size in corners.values()} == {1, 2, 3, 4}
-        assert {size[winding]["width"] for size in corners.values()} == {1.6, 20.0}
-    assert {size["outer"] for size in corners.values()} == {40.0, 400.0}
+    for leads in transformer.LEADS:
+        side = [size for size in corners.values() if size["leads"] == leads]
+        for winding in ("primary", "secondary"):
+            assert {size[winding]["turns"] for size in side} == {1, 2, 3, 4}
+            assert {size[winding]["width"] for size in side} == {1.6, 20.0}
+        assert {size["outer"] for size in side} == {40.0, 400.0}
+
+
+def test_leads_on_one_side_stay_under_the_secondary(kit):
+    # check() leaves this out, because a primary that fits in the secondary's hole leaves its leads room
+    sizes = list(corner_sizes(kit).values()) + transformer.random_sizes(kit, GEOMETRY_COUNT, GEOMETRY_SEED)[0]
+    sizes = [size for size in sizes if size["leads"] == "one_side"]
+    assert len(sizes) > 50
+    for size in sizes:
+        lead_x, _ = transformer.one_side(kit, size["primary"], size["secondary"])
+        secondary = size["secondary"]
+        hole = 2 * transformer.ring_half_size(size["outer"], secondary["width"], secondary["spacing"], secondary["turns"] - 1) - secondary["width"]
+        assert lead_x + size["primary"]["width"] / 2 + kit.rules["met5_space"] <= hole / 2 + 1e-9
 
 
 @pytest.mark.parametrize("size", geometry_sizes())

@@ -683,7 +683,10 @@ def test_capacitance_against_magic(models, cell):
     magic = {name: sum(caps.get(tuple(sorted((net, ground))), 0.0) for net in nets) for name, nets in WINDINGS.items()}
     magic["between"] = sum(caps.get(tuple(sorted((one, two))), 0.0) for one in WINDINGS["primary"] for two in WINDINGS["secondary"])
     model = models[cell]
-    ours = {"primary": model.substrate["primary"], "secondary": model.substrate["secondary"], "between": model.between}
+    # Magic sees each tap and most of its winding as one net, pct or sct
+    across = sum(value for pair, value in model.tap_between.items() if {pair[0][0], pair[1][0]} == {"p", "s"})
+    ours = {name: model.substrate[name] + model.taps[name] for name in ("primary", "secondary")}
+    ours["between"] = model.between + across
     for key in ours:
         assert magic[key] > 0, f"Magic gives no {key} capacitance"
         assert ours[key] == pytest.approx(magic[key], rel=0.03, abs=0), key
@@ -693,11 +696,24 @@ def test_node_capacitances_keep_the_totals(models):
     model = models["transformer"]
     nodes = model.nodes
     for name, (first, second, centre) in WINDINGS.items():
-        assert sum(nodes[(node, "sub")] for node in (first, second, centre)) == pytest.approx(model.substrate[name], rel=1e-12, abs=0)
+        total = model.substrate[name] + model.taps[name]
+        assert sum(nodes[(node, "sub")] for node in (first, second, centre)) == pytest.approx(total, rel=1e-12, abs=0)
         assert nodes[(first, "sub")] == pytest.approx(model.substrate[name] / 6, rel=1e-12, abs=0)
-        assert nodes[(centre, "sub")] == pytest.approx(model.substrate[name] * 2 / 3, rel=1e-12, abs=0)
+        assert nodes[(centre, "sub")] == pytest.approx(model.substrate[name] * 2 / 3 + model.taps[name], rel=1e-12, abs=0)
+
+    # every coupling lands somewhere but a tap's share of its own centre tap
     between = sum(value for (one, two), value in nodes.items() if two != "sub")
-    assert between == pytest.approx(model.between, rel=1e-12, abs=0)
+    own = sum(value for pair, value in model.tap_between.items() if pair[0][0] == pair[1][0])
+    assert between == pytest.approx(model.between + sum(model.tap_between.values()) - own * 2 / 3, rel=1e-12, abs=0)
+
+
+def test_the_one_side_tap_lands_on_the_centre_tap(models):
+    # transformer_lo's primary tap crosses the whole cell on met4, and its metal's capacitance stays at pct
+    model = models["transformer_lo"]
+    assert model.taps["primary"] > 0.1 * model.substrate["primary"]
+    nodes = model.nodes
+    assert nodes[("p1", "sub")] == pytest.approx(nodes[("p2", "sub")], rel=1e-12, abs=0)
+    assert nodes[("p1", "sub")] == pytest.approx(model.substrate["primary"] / 6, rel=1e-12, abs=0)
 
 
 # the netlist in ngspice
@@ -869,11 +885,11 @@ def test_self_resonance_and_q_by_hand(kit, models, tmp_path):
     capacitance between the windings, and the winding sees half of that across it:
     C = (C_sub + C_between) / 12. The self-resonance is 1 / (2 pi sqrt(L C)) with L by the partial
     sums, and at f0 the impedance is (R + j omega L) parallel to C with R and L from the model.
-    For the transformer cell that is 7.874 nH and 33.6 fF, 9.78 GHz. The primary is not held
+    For the transformer cell that is 7.874 nH and 35.7 fF, 9.50 GHz. The primary is not held
     this way, because its first zero of reactance is the secondary's resonance coupled into it.
     """
     model, winding = models["transformer"], "secondary"
-    capacitance = (model.substrate[winding] + model.between) / 12
+    capacitance = across_capacitance(model, winding)
     resistance, inductance = model.winding(winding, F0)
     omega = 2 * math.pi * F0
     hand = 1 / (1 / complex(resistance, omega * inductance) + 1j * omega * capacitance)
@@ -934,9 +950,11 @@ def across_capacitance(model, name):
     Each terminal carries a sixth of the winding's capacitance to substrate and a sixth of the
     capacitance between the windings. The other winding's terminals couple equally to both of
     ours, so the capacitance between the windings counts as if they were grounded, and the
-    winding sees a twelfth of the sum across it. The centre tap does not move.
+    winding sees a twelfth of the sum across it. The centre taps do not move, so the
+    coupling of either tap's metal to this winding counts the same way.
     """
-    return (model.substrate[name] + model.between) / 12
+    taps = sum(value for pair, value in model.tap_between.items() if name in pair)
+    return (model.substrate[name] + model.between + taps) / 12
 
 
 @pytest.fixture(scope="module")
@@ -980,9 +998,9 @@ def test_buffer_self_resonance_of_coupled_windings(models, buffer_across):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "self-resonance of transformer_buf: 1 / (2 pi sqrt(L C)) of each winding alone gives 16.69 GHz "
-    "(primary) and 15.56 GHz (secondary), where ngspice finds both peaks at 13.50 GHz, the lower "
-    "mode of the two windings coupled by km 0.434"))
+    "self-resonance of transformer_buf: 1 / (2 pi sqrt(L C)) of each winding alone gives 16.44 GHz "
+    "(primary) and 15.05 GHz (secondary), where ngspice finds both peaks at 13.17 GHz, the lower "
+    "mode of the two windings coupled by km 0.429"))
 @pytest.mark.parametrize("name", list(WINDINGS))
 def test_buffer_self_resonance_of_one_winding(models, buffer_across, name):
     model = models[BUFFER]

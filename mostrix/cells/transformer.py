@@ -4,8 +4,10 @@ Each winding is a square spiral of rings drawn as one centreline path from its f
 second terminal. The path crosses from ring to ring in pairs at the side opposite the
 terminals (rings 0-1, 2-3) and at the terminal side (rings 1-2), one of the two crossing
 paths dipping to met4. Its midpoint, the centre tap, lies on the innermost ring. The
-secondary has its terminals at the bottom, and the primary, inside it, at the left, so the
-primary's leads pass under the secondary's left side on met4, where no ring crosses.
+secondary has its terminals at the bottom. With leads on two sides the primary, inside it,
+has its terminals at the left, and its leads pass under the secondary's left side on met4,
+where no ring crosses. With leads on one side the primary's terminals are at the bottom
+too, beside the secondary's, and its centre tap leaves at the top.
 """
 
 import math
@@ -34,12 +36,12 @@ SIGNED_OFF = {
         "secondary": {"turns": 4, "width": 20.0, "spacing": 3.0},
     },
     "transformer_lo": {
-        "outer": 400.0, "gap": 7.6, "lead": 27.6,
+        "outer": 400.0, "gap": 7.6, "lead": 27.6, "leads": "one_side",
         "primary": {"turns": 2, "width": 12.0, "spacing": 2.0},
         "secondary": {"turns": 4, "width": 10.0, "spacing": 2.0},
     },
     "transformer_buf": {
-        "outer": 250.0, "gap": 6.0, "lead": 15.6,
+        "outer": 250.0, "gap": 6.0, "lead": 15.6, "leads": "one_side",
         "primary": {"turns": 4, "width": 6.0, "spacing": 2.0},
         "secondary": {"turns": 3, "width": 8.0, "spacing": 2.0},
     },
@@ -51,6 +53,7 @@ SIGNED_OFF = {
 }
 
 PORTS = ("p1", "p2", "pct", "s1", "s2", "sct")
+LEADS = ("two_sides", "one_side")
 
 TURNS_MAX = 4
 WIDTH_MAX = 20.0
@@ -150,7 +153,49 @@ def least_lead(kit, primary, secondary):
     return max(terms), terms
 
 
-def check(kit, outer, gap, lead, primary, secondary):
+def _reach(spec, side):
+    """How far from the winding's axis its metal reaches where the axis crosses a side, in um.
+
+    side "terminals" is the side of its leads, taken on either hand, and "far" the side
+    opposite, taken on the right hand, where a centre tap leaves with leads on one side.
+    """
+    turns, width, spacing = spec["turns"], spec["width"], spec["spacing"]
+    reach = [0.0]
+    if side == "terminals":
+        reach.append(1.5 * width + spacing)
+        if turns >= 3:
+            reach.append(2 * width + 2 * spacing)
+    elif turns >= 2:
+        reach.append(width + spacing)
+    if (turns % 2 == 1) == (side == "far"):
+        reach.append(2.5 * width + 2 * spacing if turns >= 3 else width / 2)
+    return max(reach)
+
+
+def one_side(kit, primary, secondary):
+    """x of the primary's leads (either hand) and of its centre tap (right hand) with leads on one side.
+
+    The primary's leads jog out on met4 past whatever the secondary has on its terminal
+    side, and its centre tap rises on met4 past what the secondary has on the far side.
+    The leads always stay under the secondary's bottom side, because a primary that fits
+    in the secondary's hole leaves them room there. The tap is checked against the
+    primary's own hole.
+    """
+    space = kit.rules["met5_space"]
+    width = primary["width"]
+    lead_x = width + primary["spacing"]
+
+    def up(value):
+        return round(math.ceil(value / kit.grid - 1e-6) * kit.grid, 6)
+
+    leads = up(max(lead_x, width / 2 + space + _reach(secondary, "terminals")))
+    tap = up(max(2 * lead_x, width / 2 + space + _reach(secondary, "far")))
+    return leads, tap
+
+
+def check(kit, outer, gap, lead, primary, secondary, leads="two_sides"):
+    if leads not in LEADS:
+        raise LayoutError(f"transformer leads = {leads!r} must be one of {', '.join(LEADS)}")
     outer, gap, lead = _number("outer", outer), _number("gap", gap), _number("lead", lead)
     secondary_turns, secondary_width, secondary_spacing = _winding_spec("secondary", secondary)
     primary_turns, primary_width, primary_spacing = _winding_spec("primary", primary)
@@ -179,6 +224,18 @@ def check(kit, outer, gap, lead, primary, secondary):
             f"(met5 spacing, twice its width and the marker) and {by_secondary:.3f} um for the secondary "
             f"(met5 spacing, its width and the marker)"
         )
+
+    if leads == "one_side":
+        space = kit.rules["met5_space"]
+        width = primary["width"]
+        _, tap_x = one_side(kit, primary, secondary)
+        hole = 2 * ring_half_size(primary_outer, width, primary["spacing"], primary_turns - 1) - width
+        room = hole / 2 - space - width / 2
+        if tap_x > room + 1e-9:
+            raise LayoutError(
+                f"transformer with leads on one side raises the primary's centre tap at x = {tap_x:.3f} um, past the "
+                f"{room:.3f} um that keep it inside the primary's {hole:.3f} um hole"
+            )
     return primary_outer
 
 
@@ -212,6 +269,7 @@ def random_sizes(kit, count, seed):
             "lead": steps(0.0, DRAW_LEAD_MAX, kit.grid),
             "primary": winding(),
             "secondary": winding(),
+            "leads": generator.choice(LEADS),
         }
         try:
             check(kit, **size)
@@ -242,24 +300,40 @@ class _Path:
         self.layer = layer
 
 
-def _lead(path, x, start, sign, underpass, reverse):
-    """Walks a lead along y from start (sign -1 runs down, +1 up) through its met4 underpass."""
+def _lead(path, x, start, sign, underpass, reverse, out=None):
+    """Walks a lead along y from start (sign -1 runs down, +1 up) through its met4 underpass.
+
+    With out the underpass jogs from x to out at its inner end, so the lead's outer part
+    lies at x = out.
+    """
+    out = x if out is None else out
     stops = [start + sign * distance for distance in underpass]
+    if not stops:
+        return
+    inner, outer = stops
     if reverse:
-        stops = stops[::-1]
-    for y, layer in zip(stops, ("met4", "met5")):
-        path.to(x, y)
-        path.switch(layer)
+        path.to(out, outer)
+        path.switch("met4")
+        path.to(out, inner)
+        path.to(x, inner)
+        path.switch("met5")
+    else:
+        path.to(x, inner)
+        path.switch("met4")
+        path.to(out, inner)
+        path.to(out, outer)
+        path.switch("met5")
 
 
-def walk(outer, turns, width, spacing, length, underpass, landing):
+def walk(outer, turns, width, spacing, length, underpass, landing, out=None, far=None):
     """The centreline of a winding with its terminals at the bottom, and of its centre tap.
 
     length is the reach of every lead beyond the outer edge of ring 0, and underpass the span
     of that reach (from, to) that runs on met4. A centre tap that leaves on met4 climbs to
-    met5 landing um short of its port. Returns the terminal path from the first port to the
-    second, the index of the first segment after the midpoint, and the centre tap's path from
-    the midpoint to its port.
+    met5 landing um short of its port. out moves the terminal leads' outer parts to x = +-out,
+    and far sends the centre tap out at the top on met4 at x = far. Returns the terminal
+    path from the first port to the second, the index of the first segment after the
+    midpoint, and the centre tap's path from the midpoint to its port.
     """
     w, s = width, spacing
     a = [ring_half_size(outer, w, s, ring) for ring in range(turns)]
@@ -268,8 +342,9 @@ def walk(outer, turns, width, spacing, length, underpass, landing):
     edge = a[0] + w / 2
     stops = underpass or ()
 
-    path = _Path(-lead_x, -edge - length, "met5")
-    _lead(path, -lead_x, -edge, -1, stops, reverse=True)
+    start_x = -lead_x if out is None else -out
+    path = _Path(start_x, -edge - length, "met5")
+    _lead(path, -lead_x, -edge, -1, stops, reverse=True, out=start_x)
     path.to(-lead_x, -a[0])
     ring, side, midpoint, top = 0, "left", None, None
     while True:
@@ -314,8 +389,8 @@ def walk(outer, turns, width, spacing, length, underpass, landing):
                 midpoint, top = len(path.segments), False
             side = "left"
     path.to(lead_x, -a[0])
-    _lead(path, lead_x, -edge, -1, stops, reverse=False)
-    path.to(lead_x, -edge - length)
+    _lead(path, lead_x, -edge, -1, stops, reverse=False, out=-start_x)
+    path.to(-start_x, -edge - length)
 
     # centre tap: straight out where no crossing lies between the midpoint and the outside,
     # else on met4 beside the crossings. A met4 tap runs under ring 0, so it climbs to met5 only
@@ -325,7 +400,13 @@ def walk(outer, turns, width, spacing, length, underpass, landing):
     inner = a[turns - 1]
     crossed = turns >= 3
     tap = _Path(0.0, sign * inner, "met5")
-    if crossed:
+    if far is not None:
+        tap.switch("met4")
+        tap.to(far, sign * inner)
+        tap.to(far, edge + length - landing)
+        tap.switch("met5")
+        tap.to(far, edge + length)
+    elif crossed:
         side_x = lead_x + w + s
         tap.switch("met4")
         tap.to(side_x, sign * inner)
@@ -363,12 +444,12 @@ def _trim(path, distance):
     return segments
 
 
-def _winding(kit, layout, name, spec, outer, length, underpass):
+def _winding(kit, layout, name, spec, outer, length, underpass, out=None, far=None):
     turns, width, spacing = spec["turns"], spec["width"], spec["spacing"]
     # A landing half a width from the port puts the via under the pin. Narrow traces pull it
     # back a little, or the tap's met5 would fall under the least met5 area (m5.4).
     landing = max(width / 2, math.ceil((kit.rules["met5_area"] / width - width) / kit.grid - 1e-6) * kit.grid)
-    path, midpoint, tap = walk(outer, turns, width, spacing, length, underpass, landing)
+    path, midpoint, tap = walk(outer, turns, width, spacing, length, underpass, landing, out, far)
     cell = layout.create_cell(name)
     canvas = Canvas(kit, layout, cell)
     _draw_path(canvas, path, width)
@@ -393,9 +474,9 @@ def _winding(kit, layout, name, spec, outer, length, underpass):
     return cell, ends, info
 
 
-def draw(kit, layout, name, outer, gap, lead, primary, secondary):
+def draw(kit, layout, name, outer, gap, lead, primary, secondary, leads="two_sides"):
     """Returns the cell and, for the lumped model, the two windings as drawn in the cell."""
-    primary_outer = check(kit, outer, gap, lead, primary, secondary)
+    primary_outer = check(kit, outer, gap, lead, primary, secondary, leads)
     top = layout.create_cell(name)
     canvas = Canvas(kit, layout, top)
 
@@ -403,14 +484,16 @@ def draw(kit, layout, name, outer, gap, lead, primary, secondary):
     secondary_cell, secondary_ends, secondary_info = _winding(kit, layout, f"{name}_secondary", secondary, outer, lead, ())
     canvas.place(secondary_cell)
 
-    # the primary turns so that its terminals face left, and its leads dip to met4 under the
-    # secondary's left side
+    # With leads on two sides the primary turns so that its terminals face left, and its
+    # leads dip to met4 under the secondary's left side. On one side they dip under the
+    # bottom, jogging out past the secondary's leads, and the centre tap leaves at the top.
     space = kit.rules["met5_space"]
     width = primary["width"]
     underpass = (gap - space - width / 2, gap + band + space + width / 2)
+    out, far = one_side(kit, primary, secondary) if leads == "one_side" else (None, None)
     primary_cell, primary_ends, primary_info = _winding(
-        kit, layout, f"{name}_primary", primary, primary_outer, gap + band + lead, underpass)
-    turn = db.DTrans(db.DTrans.R270)
+        kit, layout, f"{name}_primary", primary, primary_outer, gap + band + lead, underpass, out, far)
+    turn = db.DTrans(db.DTrans.R270) if leads == "two_sides" else db.DTrans()
     top.insert(db.DCellInstArray(primary_cell.cell_index(), turn))
 
     for port, (label, trans, ends) in {
@@ -430,5 +513,6 @@ def build(kit, layout, run_dir=None, name="transformer", **parameters):
     values = {key: value for key, value in SIGNED_OFF["transformer"].items()}
     values.update(SIGNED_OFF.get(name, {}))
     values.update(parameters)
-    top, _ = draw(kit, layout, name, values["outer"], values["gap"], values["lead"], values["primary"], values["secondary"])
+    top, _ = draw(kit, layout, name, values["outer"], values["gap"], values["lead"], values["primary"], values["secondary"],
+                  values.get("leads", "two_sides"))
     return top

@@ -329,6 +329,26 @@ def capacitances(nets, rules, dbu):
     return {net: value * 1e-18 for net, value in to_substrate.items()}, {key: value * 1e-18 for key, value in between.items()}
 
 
+def split_taps(regions, windings, dbu):
+    """The regions with each centre tap's metal as a net of its own, NAME_tap.
+
+    The tap sits at the centre tap's potential all along, so its capacitance belongs there
+    and not spread along the winding. With leads on one side the primary's tap crosses the
+    whole transformer.
+    """
+    nets = {}
+    for name, layers in regions.items():
+        half = windings[name].width / 2
+        tap = {layer: db.Region() for layer in layers}
+        for segment in windings[name].tap:
+            x0, x1 = sorted((segment.x0, segment.x1))
+            y0, y1 = sorted((segment.y0, segment.y1))
+            tap[segment.layer].insert(db.DBox(x0 - half, y0 - half, x1 + half, y1 + half).to_itype(dbu))
+        nets[name] = {layer: region - tap[layer] for layer, region in layers.items()}
+        nets[f"{name}_tap"] = {layer: region & tap[layer] for layer, region in layers.items()}
+    return nets
+
+
 def winding_regions(kit, top, names):
     """{winding: {layer: Region}} of the winding cells placed in TOP, in its frame."""
     layout = top.layout()
@@ -390,6 +410,8 @@ class Model:
     devices: dict
     seconds: float = 0.0
     nodes: dict = field(default_factory=dict)
+    taps: dict = field(default_factory=dict)
+    tap_between: dict = field(default_factory=dict)
 
     def index(self, winding):
         return [position for position, half in enumerate(self.halves) if half.winding == winding]
@@ -620,13 +642,13 @@ def build(kit, top, windings, corner="nom"):
         raise ModelError("the coupled inductors of the model with its loops are not passive")
 
     sheet = {name: current_sheet(windings[name].turns, windings[name].outer, windings[name].inner) for name in HALVES}
-    to_substrate, between = capacitances(winding_regions(kit, top, HALVES), rules, top.layout().dbu)
-    if set(between) - {("primary", "secondary")}:
-        raise ModelError(f"capacitance found between {sorted(between)}")
+    to_substrate, between = capacitances(split_taps(winding_regions(kit, top, HALVES), windings, top.layout().dbu), rules, top.layout().dbu)
+    body = ("primary", "secondary")
     model = Model(
         cell=top.name, halves=halves, inductance=inductance, current_sheet=sheet, loops=loops, filament=impedances,
-        substrate=to_substrate, between=between.get(("primary", "secondary"), 0.0), res=res,
+        substrate={name: to_substrate[name] for name in HALVES}, between=between.pop(body, 0.0), res=res,
         devices={layer: kit.metal_res[layer]["model"] for layer in kit.metal_res},
+        taps={name: to_substrate[f"{name}_tap"] for name in HALVES}, tap_between=between,
     )
     check_fit(model)
     model.nodes = node_capacitances(model)
@@ -662,13 +684,23 @@ def node_capacitances(model):
     shares = {}
     for name, (first, second, centre) in HALVES.items():
         shares[name] = {first: TERMINAL_SHARE / 2, second: TERMINAL_SHARE / 2, centre: 1 - TERMINAL_SHARE}
+        shares[f"{name}_tap"] = {centre: 1.0}
     nodes = {}
     for name in HALVES:
         for node, share in shares[name].items():
             nodes[(node, "sub")] = model.substrate[name] * share
-    for one, share_one in shares["primary"].items():
-        for two, share_two in shares["secondary"].items():
-            nodes[(one, two)] = model.between * share_one * share_two
+        centre = HALVES[name][2]
+        nodes[(centre, "sub")] += model.taps.get(name, 0.0)
+
+    # the taps' own coupling to their winding lands between the terminals and the centre tap
+    pairs = {("primary", "secondary"): model.between, **model.tap_between}
+    for (net_one, net_two), value in sorted(pairs.items()):
+        if net_one.startswith("secondary"):
+            net_one, net_two = net_two, net_one
+        for one, share_one in shares[net_one].items():
+            for two, share_two in shares[net_two].items():
+                if one != two:
+                    nodes[(one, two)] = nodes.get((one, two), 0.0) + value * share_one * share_two
     return nodes
 
 
@@ -717,7 +749,8 @@ def draw_signed_off(kit, layout, cell):
     if cell not in transformer.SIGNED_OFF:
         raise ModelError(f"{cell!r} is not a signed-off transformer; those are {', '.join(sorted(transformer.SIGNED_OFF))}")
     sizes = transformer.SIGNED_OFF[cell]
-    return transformer.draw(kit, layout, cell, sizes["outer"], sizes["gap"], sizes["lead"], sizes["primary"], sizes["secondary"])
+    return transformer.draw(kit, layout, cell, sizes["outer"], sizes["gap"], sizes["lead"], sizes["primary"], sizes["secondary"],
+                            sizes.get("leads", "two_sides"))
 
 
 def closed_form_resistance(model, windings, stack, name, frequency):
@@ -764,7 +797,9 @@ def figures(model, windings=None, stack=None):
             rows.append((f"r{initial}_closed_f0_ohm", closed_form_resistance(model, windings, stack, name, F0)))
             rows.append((f"r{initial}_closed_3f0_ohm", closed_form_resistance(model, windings, stack, name, HARMONIC * F0)))
         rows.append((f"c{initial}_sub_ff", model.substrate[name] * 1e15))
+        rows.append((f"c{initial}_tap_sub_ff", model.taps[name] * 1e15))
     rows.append(("cps_ff", model.between * 1e15))
+    rows.append(("c_tap_couple_ff", sum(model.tap_between.values()) * 1e15))
     rows.append(("km", model.partial_km()))
     rows.append(("km_f0", model.km(F0)))
     rows.append(("km_3f0", model.km(HARMONIC * F0)))
