@@ -23,7 +23,7 @@ MODELS := $(TRANSFORMERS:%=build/models/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice) $(LO_CELLS:%=build/netlist/%.spice) $(LO_BENCHES:%=build/benches/%.spice)
 SOURCES := $(wildcard mostrix/*.py mostrix/cells/*.py mostrix/kits/*.py)
 
-.PHONY: all venv layout netlist models check-geometry pytest signoff test pending sweep-transformer study study-buffer study-report clean
+.PHONY: all venv layout netlist models check-geometry pytest signoff test pending sweep-transformer study study-buffer study-band study-report clean
 
 all: venv layout netlist models signoff
 
@@ -118,6 +118,9 @@ study: venv netlist models
 
 study-buffer: venv netlist models
 	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.study --buffer --work build/study
+
+study-band: venv netlist models
+	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.study --band --work build/study
 
 study-report: venv netlist models
 	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.study --report --work build/study

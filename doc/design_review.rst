@@ -313,9 +313,12 @@ review of the buffer and layout plan once the core was sized.
        bank switches' fingers drawn wide, transients cut to what each figure
        needs, and the first extracted transient timed before any bench is
        added.
-     - Not built yet. The wide bank-switch fingers come with the issue on
-       primitives for the block's layout, and the timed first extracted
-       transient with the issue that draws lo_core.
+     - Partly built. Bank switch fingers widen up to 32 um with the weight,
+       so each five-bit bank has 18 fingers, and the tail mirror's diode is
+       two fingers of 10 um. The schematic of lo_core has 272 MOS fingers
+       (test_netlisted_schematic_counts_its_fingers), over the budget of
+       about 250 before the primitives' dummies are counted. The timed first
+       extracted transient comes with the issue that draws lo_core.
    * - 20
      - The trim's stop rule fired on the shift it exists to correct.
      - medium
@@ -351,8 +354,11 @@ review of the buffer and layout plan once the core was sized.
      - The generator gets an option that brings both windings' leads out on
        one side, lo_core sits against it, and every route from a winding to
        lo_core is in the model.
-     - Not built yet. The option and the redrawn transformer_lo come with
-       the issue on primitives for the block's layout, and the routes in the
+     - Partly built. The generator's leads="one_side" brings p1, p2, s1
+       and s2 out on the bottom edge, and the signed-off transformer_lo puts
+       each drain terminal 48.6 um from the opposite gate terminal
+       (test_leads_on_one_side, the Transformer document, section Leads on
+       one side). The routes from the windings to lo_core come into the
        model with the issue that draws lo_core.
 
 Second review

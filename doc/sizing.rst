@@ -172,8 +172,18 @@ study plans f_high at 2.04 GHz at ss and f_low at 1.764 GHz at ff, 2% inside
 the limits.
 
 Each bank bit is one bank unit of its weight per terminal: a MIM of the unit's
-capacitance times the weight, a switch of 4 fingers of 4 um times the weight,
-and the unit's 100 kOhm bias to vcore. The unit's on and off capacitance and
+capacitance times the weight, a switch of 16 um times the weight, and the
+unit's 100 kOhm bias to vcore. The switch's gate is a DC node, so its fingers
+are drawn wide: two of 8 um at weight 1, and at higher weights the bank unit
+doubles the finger width up to 32 um before it adds fingers (the Primitives
+document, section bank_unit and bank_array). A five-bit bank then has 18
+switch fingers where 4 um fingers gave 124, and lo_core has 272 MOS fingers in
+all, 72 of them in its four banks (test_netlisted_schematic_counts_its_fingers
+in tests/test_lo_sizes.py prints the count). Magic extracts every finger as a
+device of its own, so the count sets how fast an extracted transient runs. The
+architecture's budget is about 250 instances, and the primitives' dummies
+come on top of the 272, so the first extracted transient is timed before any
+bench is added. The unit's on and off capacitance and
 series resistance are simulated at each corner (mostrix/lo/devices.py), and
 the off capacitance is raised by 0.088 fF per fF of MIM, the wiring that the
 extracted bank_unit of the primitives carries over its schematic (22.7 against
@@ -552,9 +562,9 @@ which starts from the committed core.
      - 7 of 12 equal res_xhigh_po segments (0.35 x 8.5 um) from vbuf, 1.05 V at tt,
        and one more segment to each gate
    * - tail mirror (MT1, MT2)
-     - nfet 1:40, 4 reference fingers of 5 um at l = 0.5 um in two rows
+     - nfet 1:40, 2 reference fingers of 10 um at l = 0.5 um in one row
    * - replica's mirrors (MA1, MA2 and MS1, MS2)
-     - nfet 1:1 of the same reference fingers, then pfet 1:2 of 4 fingers of 10 um at l = 1 um
+     - nfet 1:1 of 4 reference fingers of 5 um (the tail's width), then pfet 1:2 of 4 fingers of 10 um at l = 1 um
    * - primary tuning caps (CTP1, CTP2)
      - 187 fF, a 9.52 um square on each terminal
    * - secondary tuning caps (CTS1, CTS2)
@@ -800,7 +810,10 @@ Bias
 ~~~~
 
 The block has one 50 uA reference. It splits equally between the diodes of
-two nfet mirrors of the same reference fingers. One is the buffer's tail
+two nfet mirrors of the same width and length (20 um at l = 0.5 um). The
+tail's diode is two fingers of 10 um, so its 1:40 output is 80 fingers and not
+160, and the other's is four of 5 um, because a 1:1 mirror of one-unit rows
+can't be drawn in common centroid. One is the buffer's tail
 (1:40, 1 mA), and the other (1:1) feeds a pfet mirror (1:2) that sources the
 replica's 50 uA from vbuf. The buffer's tail then follows the reference and
 not the corner. The pfet mirror's output sits only 0.24 V below vbuf at ss,

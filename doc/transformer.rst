@@ -3,9 +3,11 @@ Transformer
 
 The transformer primitive is a square met5 spiral transformer with two
 symmetric, centre-tapped windings. The secondary is the outer winding, with its
-terminals s1 and s2 at the bottom. The primary sits inside it, turned so that
-p1 and p2 face left, and its three leads dip to met4 under the secondary's left
-side, where no ring crosses. Within a winding the path crosses from ring to
+terminals s1 and s2 at the bottom. The primary sits inside it in one of two
+arrangements. With leads on two sides it is turned so that p1 and p2 face
+left, and its three leads dip to met4 under the secondary's left side, where no
+ring crosses. With leads on one side, p1 and p2 leave at the bottom beside s1
+and s2, and pct leaves at the top (see Leads on one side below). Within a winding the path crosses from ring to
 ring in pairs, rings 0 and 1 (and 2 and 3) at the side away from the terminals
 and rings 1 and 2 at the terminal side, one of the two crossing paths on met4.
 The midpoint of the path, the centre tap, lies on the innermost ring. Where a
@@ -20,6 +22,9 @@ all six terminals apart. No patterned ground shield is drawn.
    * - parameter
      - range
      - what sets the end
+   * - leads
+     - two_sides (the default) or one_side
+     - the two arrangements drawn
    * - turns of each winding
      - 1 to 4
      - the crossings drawn at the two sides
@@ -44,12 +49,115 @@ all six terminals apart. No patterned ground shield is drawn.
      - a primary lead climbs back to met5 a met5 space past the secondary and
        carries its 2 um marker beyond that landing, and a secondary lead's marker
        keeps a met5 space from ring 0
+   * - primary's centre tap with leads on one side, at x_tap (below)
+     - x_tap + w / 2 + 1.6 um within half the primary's hole
+     - the tap rises on met4 inside the primary's hole
 
 The primary's outer size is the secondary's hole less twice the gap, and its
 own hole is held to the same rule. Either winding can set the least lead. For
 the transformer cell (8 um traces in both windings) it is 19.6 um, set by the
 primary, while a 12.19 um secondary around a 2.96 um primary needs 15.79 um,
 set by the secondary. Every refusal names the range that was missed.
+
+Leads on one side
+~~~~~~~~~~~~~~~~~
+
+The oscillator's pair joins each drain on the primary to the opposite gate on
+the secondary, so both windings of its transformer must bring their terminals
+out on the side that faces lo_core. With leads on two sides p1 and p2 leave at
+the left and s1 and s2 at the bottom, about 300 um apart, and a route that long
+would add about 0.3 nH to the primary that no extraction here sees.
+
+With ``leads="one_side"`` the primary is not turned. Its leads leave ring 0 at
+the bottom, dip to met4 in the gap between the windings, jog out along the gap
+to x = -x_lead and +x_lead, pass under the secondary's bottom side and climb
+back to met5 past it, so all four terminals end on the bottom edge. The jog
+clears whatever the secondary has at the middle of its bottom side (its leads,
+the crossing of rings 1 and 2 and, at an even number of turns, its centre tap),
+so x_lead is the larger of w + s of the primary and w / 2 + 1.6 um plus the
+reach of that metal from the axis: 1.5 w + s for the secondary's leads, 2 w + 2 s
+for its crossing at 3 or 4 turns, 2.5 w + 2 s for its tap at 4 turns (w and s of
+the secondary). The primary's centre tap cannot pass between its own leads
+here, so it leaves its midpoint on met4, runs along the ring to x_tap, rises
+through the primary's hole and under both windings' far sides, and climbs to
+met5 at its port on the top edge. x_tap is the larger of 2 (w + s) of the
+primary and w / 2 + 1.6 um plus the reach of the secondary's metal at the top
+(w + s for its crossings, 2.5 w + 2 s for its tap at 3 turns, w / 2 at 1 turn).
+Both are rounded up to the grid. A primary that fits in the secondary's hole
+always leaves its leads room under the secondary's bottom side
+(test_leads_on_one_side_stay_under_the_secondary checks it over the corner and
+random sizes), so only the tap's room is checked.
+
+.. list-table:: Terminals of the signed-off cells with leads on one side, from their GDS labels in build/gds (um, the cell's centre at 0)
+   :header-rows: 1
+
+   * - cell
+     - p1
+     - s1
+     - s2
+     - p2
+     - pct
+     - sct
+   * - transformer_lo
+     - (-36.6, -221.6)
+     - (-12, -222.6)
+     - (12, -222.6)
+     - (36.6, -221.6)
+     - (28, 221.6)
+     - (24, -222.6)
+   * - transformer_buf
+     - (-24.6, -137.6)
+     - (-10, -136.6)
+     - (10, -136.6)
+     - (24.6, -137.6)
+     - (28.6, 137.6)
+     - (20, 136.6)
+
+The labels sit at the middle of each pin, a lead's width tall on the bottom
+edge, so p and s differ by half the difference of their widths. In
+transformer_lo each drain terminal lies 48.6 um from the opposite gate
+terminal (p1 to s2 and p2 to s1, centre to centre, 37.6 um edge to edge),
+against 300 um with leads on two sides. test_leads_on_one_side holds both cells
+to 50 um.
+
+The leads' own segments are in the model, because they are part of the
+walked halves. Against the same sizes with leads on two sides, Lp of
+transformer_lo falls and km with it:
+
+.. list-table:: transformer_lo with leads on two sides and on one side, from make models and the partial sums of the lead segments
+   :header-rows: 1
+
+   * - figure
+     - two sides
+     - one side
+   * - Lp at 10 MHz, f0 (1.9 GHz) and 3 f0
+     - 2.586, 2.566, 2.522 nH
+     - 2.538, 2.517, 2.472 nH
+   * - Ls at 10 MHz, f0 and 3 f0
+     - 12.39, 12.32, 12.16 nH
+     - 12.39, 12.32, 12.16 nH
+   * - km by the sums, at f0 and at 3 f0
+     - 0.4613, 0.4662, 0.4776
+     - 0.4552, 0.4604, 0.4727
+   * - primary leads from port to ring 0, both
+     - 146.4 um
+     - 191.6 um
+   * - partial L of the leads alone
+     - 0.059 nH
+     - 0.091 nH
+   * - mutual of the leads with the rest of the primary, twice
+     - +0.008 nH
+     - -0.072 nH
+   * - mutual of the leads with the secondary
+     - +0.008 nH
+     - -0.051 nH
+
+The leads are longer and further apart, which adds 0.032 nH of their own, but
+each met4 jog runs just under ring 0's bottom side with its current the other
+way, and beside the secondary's innermost ring the same way.
+That takes 0.080 nH off the primary and 0.059 nH off the mutual inductance,
+so Lp falls by 1.9% and km by 0.006. The secondary is drawn as before.
+transformer_buf moves the same way (Lp 4.530 to 4.470 nH, km 0.434 to 0.429).
 
 A centre tap that leaves on met4 stays on met4 up to its port and climbs to
 met5 in the last half width, so its met5 lies at least 3.5 um beyond the
@@ -84,16 +192,16 @@ the port a little, because the tap's met5 must still cover the 4 um2 of m5.4.
      - 4 turns of 6 um at 3 um
      - 400, 10, 31
      - 191394
-   * - transformer_lo
+   * - transformer_lo (leads on one side)
      - 4 turns of 10 um at 2 um
      - 2 turns of 12 um at 2 um
      - 400, 7.6, 27.6
-     - 187575
-   * - transformer_buf
+     - 186880
+   * - transformer_buf (leads on one side)
      - 3 turns of 8 um at 2 um
      - 4 turns of 6 um at 2 um
      - 250, 6, 15.6
-     - 77679
+     - 72300
 
 All six are clean in DRC and match their schematics, four
 sky130_fd_pr__res_generic_m5 elements, in LVS. signoff's LVS does not compare
@@ -109,7 +217,8 @@ A short from a centre tap to its own winding joins no two nets, so neither
 DRC nor LVS can see it. test_windings_are_whole_and_apart in
 tests/test_transformer.py therefore draws the signed-off cells, the ends of
 the ranges (least spacing, gap and lead at outer 40 and 400 um, widths 1.6 and
-20 um, every pair of turn counts) and 200 random sizes (seed 7) with klayout.db
+20 um, every pair of turn counts, both arrangements of the leads) and 200
+random sizes (seed 7) with klayout.db
 alone. It checks the met5 spacing, that the markers part the six pins, and that
 a cut across any piece of a winding parts its two terminals, or its centre tap
 from both.
@@ -121,12 +230,15 @@ Random sizes go through sign-off outside CI with
    make sweep-transformer SWEEP_COUNT=300 SWEEP_SEED=1
 
 which draws the sizes uniformly over what the check accepts (spacings up to
-48 um and gaps up to 184 um, beyond which no size is accepted, and leads up to
-60 um), adds five fixed sizes at the ends of the tap's clearance, writes their
-layouts, netlists and a configuration to build/sweep and runs ``signoff run
-build/sweep/sweep.toml --only drc,lvs``. With seed 1 it drew 300 sizes, with
-43188 draws refused on the way, and all 305 cells were clean in DRC and LVS.
-The default run (30 sizes) takes a few seconds.
+48 um and gaps up to 184 um, beyond which no size is accepted, leads up to
+60 um, and either arrangement of the leads), adds ten fixed sizes (five at the
+ends of the tap's clearance, three of them again with leads on one side, and
+the block's two transformers), writes their layouts, netlists and a
+configuration to build/sweep and runs ``signoff run build/sweep/sweep.toml
+--only drc,lvs``. With seed 1 it drew 300 sizes, 158 of them with leads on one
+side, with 43682 draws refused on the way, and all 310 cells were clean in DRC
+and LVS (310 DRC and 620 LVS items, 31 s of sign-off). The default run (30
+sizes) takes a few seconds.
 
 Model
 -----
@@ -225,16 +337,16 @@ across, around a 2-turn primary of 8 um at 2 um, 192 um across. f0 is 1.9 GHz.
      - 17.78 ohm
      - the command, test_netlist_holds_the_filament_solution
    * - Q at 2 GHz, whole model (inductive part alone)
-     - 3.44 (3.49)
-     - 5.53 (6.61)
+     - 3.45 (3.49)
+     - 5.51 (6.61)
      - test_q_at_2_and_6_ghz
    * - Q at 6 GHz, whole model (inductive part alone)
-     - 7.88 (8.98)
+     - 7.93 (8.98)
      - above self-resonance (16.3)
      - test_q_at_2_and_6_ghz
    * - self-resonance, driven across its terminals, the other winding open
      -
-     - 9.74 GHz (9.78 GHz by hand)
+     - 9.47 GHz (9.50 GHz by hand)
      - test_self_resonance_and_q_by_hand
    * - C to substrate, model (Magic)
      - 144.7 fF (144.3 fF)
@@ -278,9 +390,9 @@ Figures of the buffer's transformer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The cell transformer_buf has a 3-turn secondary of 8 um at 2 um spacing, 250 um
-across, around a 4-turn primary of 6 um at 2 um, 182 um across. By the
-partial-inductance sums Lp is 4.530 nH, Ls 4.365 nH and km 0.434 (make models
-prints them), and the two windings are nearly equal. Because the buffer works
+across, around a 4-turn primary of 6 um at 2 um, 182 um across, with its leads
+on one side. By the partial-inductance sums Lp is 4.470 nH, Ls 4.365 nH and km
+0.429 (make models prints them), and the two windings are nearly equal. Because the buffer works
 from 1.5 to 7 GHz, the model is held to the filament solution over that band
 and not only at f0 and 3 f0. As in the model's own fit, the filament figure is
 the partial sums moved by the filament solution's shift from DC at that
@@ -294,42 +406,43 @@ frequency.
      - Ls (nH)
      - km
    * - 1.5 GHz
-     - 4.5238 (4.5240)
+     - 4.4631 (4.4631)
      - 4.3567 (4.3566)
-     - 0.4349 (0.4349)
+     - 0.4304 (0.4304)
    * - 3 GHz
-     - 4.5087 (4.5087)
-     - 4.3383 (4.3381)
-     - 0.4377 (0.4378)
+     - 4.4479 (4.4478)
+     - 4.3384 (4.3380)
+     - 0.4332 (0.4333)
    * - 4.5 GHz
-     - 4.4917 (4.4915)
-     - 4.3193 (4.3190)
-     - 0.4408 (0.4408)
+     - 4.4306 (4.4304)
+     - 4.3192 (4.3189)
+     - 0.4364 (0.4364)
    * - 5.7 GHz
-     - 4.4791 (4.4791)
-     - 4.3059 (4.3060)
-     - 0.4430 (0.4430)
+     - 4.4176 (4.4176)
+     - 4.3057 (4.3058)
+     - 0.4386 (0.4386)
    * - 7 GHz
-     - 4.4671 (4.4676)
-     - 4.2937 (4.2942)
-     - 0.4450 (0.4449)
+     - 4.4052 (4.4057)
+     - 4.2933 (4.2939)
+     - 0.4407 (0.4406)
 
 test_buffer_model_holds_the_filament_solution asks for L within 3% and km
 within 0.01, and the model meets both within 0.02% and 0.0001. Note that the
 filaments are sized for the skin depth at 3 f0 (1.24 um of met5), a little
-over the 1.12 um at 7 GHz. km at 3 f0 lies 0.009 above the sums at DC, inside
-the 0.01 of test_km_stays_near_the_sums_at_dc, but at 7 GHz it is 0.011 above.
+over the 1.12 um at 7 GHz. km at 3 f0 lies 0.0095 above the sums at DC, inside
+the 0.01 of test_km_stays_near_the_sums_at_dc, but at 7 GHz it is 0.012 above.
 
 Self-resonance is found by driving one winding across its terminals in
 ngspice, on the written model with the kit's tt models, with the other winding
-open. Each terminal carries a sixth of its winding's capacitance to substrate
-and a sixth of the capacitance between the windings, so (C_sub + C_between) / 12
-lies across the winding. The centre tap's two thirds carry no differential
-voltage and add nothing. With the partial sums this puts the primary alone at
-16.69 GHz and the secondary alone at 15.56 GHz. The open winding still closes
-through its own capacitance, though, and in this cell the two resonate close
-together and split into two modes coupled by km. Both windings then peak at
-the lower mode, 13.50 GHz, which the lossless pair gives by hand as 13.42 GHz.
+open. Each terminal carries a sixth of its winding's capacitance to substrate,
+a sixth of the capacitance between the windings and a sixth of either tap's
+coupling to it, so (C_sub + C_between + C_taps) / 12 lies across the winding.
+The centre taps carry no differential voltage and add nothing else. With the
+partial sums this puts the primary alone at 16.44 GHz and the secondary alone
+at 15.05 GHz. The open winding still closes through its own capacitance,
+though, and in this cell the two resonate close together and split into two
+modes coupled by km. Both windings then peak at the lower mode, 13.17 GHz,
+which the lossless pair gives by hand as 13.10 GHz.
 The single-winding figure holds in the transformer cell, where the primary
 resonates far above the secondary.
 
@@ -339,27 +452,28 @@ resonates far above the secondary.
    * - figure
      - primary
      - secondary
-   * - C across the winding, (C_sub + C_between) / 12
-     - 20.07 fF
-     - 23.96 fF
+   * - C across the winding, (C_sub + C_between + C_taps) / 12
+     - 20.96 fF
+     - 25.62 fF
    * - self-resonance of the winding alone, by hand
-     - 16.69 GHz
-     - 15.56 GHz
+     - 16.44 GHz
+     - 15.05 GHz
    * - lower mode of the coupled pair, by hand
-     - 13.42 GHz
-     - 13.42 GHz
+     - 13.10 GHz
+     - 13.10 GHz
    * - peak of the impedance across the winding, ngspice
-     - 13.50 GHz
-     - 13.50 GHz
+     - 13.17 GHz
+     - 13.18 GHz
    * - L across the winding at 3 f0 with the capacitance, ngspice (by hand)
-     - 5.228 nH (5.228 nH)
-     - 5.104 nH (5.104 nH)
+     - 5.187 nH (5.187 nH)
+     - 5.162 nH (5.162 nH)
 
 test_buffer_self_resonance_of_coupled_windings holds the ngspice peak within
 3% of the coupled figure and at least 9.95 GHz (1.5 times 6.63 GHz), and the L
 at 3 f0 within 1% of the hand figure from the model's 2 x 2 winding matrix. A
 doubled capacitance moves the peak by sqrt 2, and with every capacitor of the
-written model doubled the peak falls to 9.53 GHz, outside both bounds. The
+written model doubled (a scratch copy of build/models/transformer_buf.spice)
+the primary's peak falls to 9.30 GHz, outside both bounds. The
 single-winding figure stays in the tests as a known miss
 (test_buffer_self_resonance_of_one_winding).
 
@@ -614,13 +728,13 @@ the nearest met5 edge in front, as Magic's does.
      - 859.1 (858.3)
      - 130.7 (130.7)
    * - transformer_lo
-     - 282.0 (281.5)
-     - 521.3 (520.7)
-     - 152.9 (152.9)
+     - 344.4 (343.8)
+     - 517.8 (517.3)
+     - 158.6 (158.6)
    * - transformer_buf
-     - 179.8 (179.4)
-     - 226.4 (225.9)
-     - 61.0 (61.0)
+     - 200.1 (199.7)
+     - 222.8 (222.3)
+     - 66.2 (66.1)
    * - transformer_min
      - 15.6 (15.3)
      - 16.5 (16.3)
@@ -628,7 +742,11 @@ the nearest met5 edge in front, as Magic's does.
 
 Magic's figures are the sums over the winding's port nets. Its small
 capacitances of the marker bodies (below 0.5 fF each) are left out.
-test_capacitance_against_magic holds each signed-off cell within 3%.
+test_capacitance_against_magic holds each signed-off cell within 3%. The
+model's figures here are the winding and its tap together, as Magic's pct
+and sct nets hold both. With leads on one side transformer_lo's primary tap
+crosses the whole cell on met4 and carries 71.1 fF to substrate of the
+primary's 344.4 fF.
 
 In differential use the voltage along a half falls linearly from its terminal
 to the centre tap, so a third of the half's capacitance placed at the terminal
@@ -636,5 +754,17 @@ stores the same energy as the whole spread along it. Each terminal therefore
 carries a sixth of its winding's capacitance to substrate and the centre tap
 two thirds, which keeps the total for common mode. The capacitance between the
 windings is shared among the nine node pairs in the product of the same parts.
-The capacitance between turns of one winding, and from the met4 crossings to
-the met5 above them on the same winding, is not in the model.
+
+The centre tap's own metal is at the centre tap's potential all along, so the
+model takes it as a net of its own. Its capacitance to substrate goes whole to
+pct or sct, its coupling to the other winding goes from pct or sct to that
+winding's nodes in the same parts, and its coupling to its own winding (the
+tap's met4 under that winding's rings) lands as a sixth of it from each
+terminal to the centre tap. In transformer_lo the primary's tap couples 60.2
+fF to its own winding and 42.8 fF to the secondary, and the secondary's tap
+53.8 fF to its own winding. Before the taps were taken apart, the whole
+winding including its tap was shared in sixths and two thirds, which put a
+third of the tap's capacitance on the terminals. The capacitance between turns
+of one winding, and from its met4 crossings to the met5 above them, is not in
+the model. The taps' inductance is not in the model either; a tap carries the
+common-mode current alone.

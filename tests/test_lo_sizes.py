@@ -89,6 +89,12 @@ def test_device_sizes_refuse_what_a_primitive_cannot_draw(kit, committed):
     with pytest.raises(LayoutError, match="transformer outer"):
         sizing.device_sizes(kit, replace(design, outer=410.0))
 
+    # the two diodes that split the reference, one step apart in either order
+    with pytest.raises(LayoutError, match="split mirror's diode is 20.04 um wide and the tail mirror's 20 um"):
+        sizing.device_sizes(kit, replace(design, split_mirror_w=5.01))
+    with pytest.raises(LayoutError, match="split mirror's diode is 19.96 um wide and the tail mirror's 20 um"):
+        sizing.device_sizes(kit, replace(design, split_mirror_w=4.99))
+
 
 def test_transformer_lo_is_the_studied_geometry(committed):
     assert transformer.SIGNED_OFF["transformer_lo"] == sizing.design_from(committed).geometry()
@@ -142,6 +148,25 @@ def test_netlisted_schematic_carries_the_sizes(netlist, committed):
             assert evaluate(params[bank][f"side{bit}"], committed) == committed[f"{prefix}{bit}_side"]
             assert evaluate(params[bank][f"w{bit}"], committed) == committed[f"{prefix}{bit}_w"]
 
+
+
+def test_netlisted_schematic_counts_its_fingers(netlist, committed):
+    # Magic extracts every finger as a device of its own, so the fingers set how fast an
+    # extracted transient runs; the primitives' dummies come on top
+    text = joined(netlist)
+    top = text[text.index(".subckt lo_core"):text.index(".ends", text.index(".subckt lo_core"))]
+    counted = 0
+    for words in (line.split() for line in top.splitlines()):
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if words and "lo_bank" in words:
+            counted += sum(evaluate(params[f"nf{bit}"], committed) for bit in range(sizing.BITS))
+        elif words and any(word.startswith("sky130_fd_pr__") and "fet" in word for word in words):
+            counted += evaluate(params["nf"], committed)
+    banks = 2 * sum(committed[f"{prefix}{bit}_nf"] for prefix in ("cs", "cp") for bit in range(sizing.BITS))
+    mirrors = sum(committed[f"{prefix}_{side}_nf"] for prefix in ("ms", "ma", "mt") for side in ("in", "out"))
+    expected = 2 * committed["pair_nf"] + committed["rep_in_nf"] + committed["rep_out_nf"] + banks + 2 * committed["buf_nf"] + mirrors
+    print(f"lo_core MOS fingers: {counted}, of which {banks} in the banks")
+    assert counted == expected
 
 
 def test_netlisted_buffer_carries_the_sizes(netlist, committed):

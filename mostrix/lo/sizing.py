@@ -13,6 +13,10 @@ from mostrix.lo import sizes
 
 BITS = 5
 
+# Both transformers bring their leads out on the side that faces lo_core, so each drain
+# lies beside the opposite gate.
+LEADS = "one_side"
+
 # The tail is four equal res_high_po segments in parallel, so that halving it is a change of
 # length, and the replica's resistor is six of the same segments in series.
 TAIL_WIDTH = 5.73
@@ -25,6 +29,9 @@ VB_CAPS = 2
 
 # The reference splits equally between the diodes of two nfet mirrors. One is the buffer's
 # tail, and the other (1:1) feeds a pfet mirror (1:2) that gives the replica the whole reference.
+# The tail's diode is two fingers of 10 um, which keeps its 1:40 output to 80 extracted
+# devices. The split mirror's is four of 5 um, the same width, because a 1:1 mirror of
+# one-unit rows can't be drawn in common centroid.
 IBIAS = 50e-6
 SPLIT_RATIO = 1
 SOURCE_RATIO = 2
@@ -58,11 +65,11 @@ class Design:
     replica_fingers: int = 2
     replica_ratio: int = 3
     secondary_unit: float = 30.0
-    secondary_switch_w: float = 4.0
-    secondary_switch_fingers: int = 4
+    secondary_switch_w: float = 8.0
+    secondary_switch_fingers: int = 2
     primary_unit: float = 25.0
-    primary_switch_w: float = 4.0
-    primary_switch_fingers: int = 4
+    primary_switch_w: float = 8.0
+    primary_switch_fingers: int = 2
     primary_padding: float = 300.0
     secondary_padding: float = 300.0
     coupling: float = 100.0
@@ -83,17 +90,19 @@ class Design:
     source_mirror_w: float = 10.0
     source_mirror_l: float = 1.0
     source_mirror_fingers: int = 4
-    tail_mirror_w: float = 5.0
+    tail_mirror_w: float = 10.0
     tail_mirror_l: float = 0.5
-    tail_mirror_fingers: int = 4
+    tail_mirror_fingers: int = 2
     tail_mirror_ratio: int = 32
+    split_mirror_w: float = 5.0
+    split_mirror_fingers: int = 4
 
     def _geometry(self, prefix):
         def field(name):
             return getattr(self, prefix + name)
 
         return {
-            "outer": field("outer"), "gap": field("gap"), "lead": field("lead"),
+            "outer": field("outer"), "gap": field("gap"), "lead": field("lead"), "leads": LEADS,
             **{winding: {key: field(f"{winding}_{key}") for key in ("turns", "width", "spacing")} for winding in ("primary", "secondary")},
         }
 
@@ -126,7 +135,7 @@ class Design:
 def device_sizes(kit, design):
     """{parameter: value} of every device of lo_core, refused where a primitive can't draw it."""
     geometry = design.geometry()
-    transformer.check(kit, geometry["outer"], geometry["gap"], geometry["lead"], geometry["primary"], geometry["secondary"])
+    transformer.check(kit, **geometry)
     poly_resistor.check(kit, "high", TAIL_WIDTH, design.tail_length, 1)
     values = {
         "pair_w": design.pair_w * design.pair_fingers, "pair_l": design.pair_l, "pair_nf": design.pair_fingers,
@@ -145,13 +154,13 @@ def device_sizes(kit, design):
         for bit, weight in enumerate(bank.weights(BITS)):
             values[f"{prefix}{bit}_side"] = mim_cap.square_side(kit, unit * weight)
             values[f"{prefix}{bit}_w"] = round(width * fingers * weight, 6)
-            values[f"{prefix}{bit}_nf"] = fingers * weight
+            values[f"{prefix}{bit}_nf"] = bank.switch_fingers(width, fingers, weight)[1]
     values["pad_p_side"] = mim_cap.square_side(kit, design.primary_padding)
     values["pad_s_side"] = mim_cap.square_side(kit, design.secondary_padding)
 
     # the buffer and its bias
     buffer_geometry = design.buffer_geometry()
-    transformer.check(kit, buffer_geometry["outer"], buffer_geometry["gap"], buffer_geometry["lead"], buffer_geometry["primary"], buffer_geometry["secondary"])
+    transformer.check(kit, **buffer_geometry)
     cross_pair.check(kit, design.buffer_w, design.buffer_l, design.buffer_fingers, 2)
     values["cc_side"] = mim_cap.square_side(kit, design.coupling)
     values["buf_w"] = design.buffer_w * design.buffer_fingers
@@ -161,7 +170,7 @@ def device_sizes(kit, design):
     values["tune_s_side"] = mim_cap.square_side(kit, design.buffer_secondary_tune)
     for prefix, mos, w, l, fingers, ratio in (
         ("ms", "pfet", design.source_mirror_w, design.source_mirror_l, design.source_mirror_fingers, SOURCE_RATIO),
-        ("ma", "nfet", design.tail_mirror_w, design.tail_mirror_l, design.tail_mirror_fingers, SPLIT_RATIO),
+        ("ma", "nfet", design.split_mirror_w, design.tail_mirror_l, design.split_mirror_fingers, SPLIT_RATIO),
         ("mt", "nfet", design.tail_mirror_w, design.tail_mirror_l, design.tail_mirror_fingers, design.tail_mirror_ratio),
     ):
         mirror_rows(kit, mos, w, l, fingers, ratio)
@@ -170,6 +179,12 @@ def device_sizes(kit, design):
         values[f"{prefix}_out_w"] = round(w * fingers * ratio, 6)
         values[f"{prefix}_out_nf"] = fingers * ratio
         values[f"{prefix}_l"] = l
+    split, tail = design.split_mirror_w * design.split_mirror_fingers, design.tail_mirror_w * design.tail_mirror_fingers
+    if abs(split - tail) > 1e-9:
+        raise LayoutError(
+            f"the split mirror's diode is {split:g} um wide and the tail mirror's {tail:g} um; they take equal shares "
+            "of the reference only at the same width and length"
+        )
     poly_resistor.check(kit, "xhigh", BIAS_WIDTH, BIAS_LENGTH, 1)
     values["bias_l"] = BIAS_LENGTH
     return values

@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import numpy
 
-from mostrix.cells import mim_cap, transformer
+from mostrix.cells import bank, mim_cap, transformer
 from mostrix.layout import LayoutError
 from mostrix.lo import buffer, devices, sizes, sizing, spice
 from mostrix.lo.tank import HARMONIC, Tank, TankError, size
@@ -50,7 +50,8 @@ class StudyError(RuntimeError):
 def model_of(kit, geometry, corner="nom", name="transformer_lo"):
     layout = db.Layout()
     layout.dbu = 0.001
-    top, windings = transformer.draw(kit, layout, name, geometry["outer"], geometry["gap"], geometry["lead"], geometry["primary"], geometry["secondary"])
+    top, windings = transformer.draw(kit, layout, name, geometry["outer"], geometry["gap"], geometry["lead"], geometry["primary"], geometry["secondary"],
+                                      geometry.get("leads", "two_sides"))
     return transformer_model.build(kit, top, windings, corner)
 
 
@@ -85,7 +86,8 @@ def corner_devices(kit, corner, design, folder, vb=1.15, tail=0.3):
         reference = REFERENCE_WEIGHT * unit
         found = {}
         for state in ("on", "off"):
-            measured = devices.bank_unit(kit, corner, reference, width, REFERENCE_WEIGHT * fingers, state == "on", folder / f"{side}_{state}")
+            finger, count = bank.switch_fingers(width, fingers, REFERENCE_WEIGHT)
+            measured = devices.bank_unit(kit, corner, reference, finger, count, state == "on", folder / f"{side}_{state}")
             found[state] = measured["capacitance"] / reference + (OFF_WIRING if state == "off" else 0.0)
             found[f"{state}_ohm"] = measured["resistance"] * reference
         units[side] = found
@@ -376,7 +378,7 @@ def geometry(outer, secondary, primary, spacing=2.0):
     """A transformer of OUTER um, with SECONDARY and PRIMARY as (turns, width), at its least gap and lead."""
     (secondary_turns, secondary_width), (primary_turns, primary_width) = secondary, primary
     return {
-        "outer": float(outer), "gap": max(6.0, 1.6 + primary_width / 2),
+        "outer": float(outer), "gap": max(6.0, 1.6 + primary_width / 2), "leads": sizing.LEADS,
         "lead": max(1.6 + 2 * primary_width + 2.0, 1.6 + secondary_width + 2.0),
         "primary": {"turns": primary_turns, "width": float(primary_width), "spacing": spacing},
         "secondary": {"turns": secondary_turns, "width": float(secondary_width), "spacing": spacing},
@@ -531,7 +533,7 @@ def calibrate(kit, design, shape, work, rounds=2, jobs=6):
 CORE_BUDGET = 8.4
 TAILS = (4.0, 4.5, 5.0, 5.5)
 BASE = sizing.Design(pair_w=5.0, pair_l=0.15, pair_fingers=32, replica_w=5.0, replica_fingers=2, replica_ratio=8,
-                     tail_length=4.5, secondary_switch_w=4.0, primary_switch_w=4.0)
+                     tail_length=4.5, secondary_switch_w=8.0, primary_switch_w=8.0)
 
 
 def tail_sweep(kit, design, work, tails=TAILS, jobs=7):
@@ -578,6 +580,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=7)
     parser.add_argument("--report", action="store_true", help="run the figures of the committed design instead of the study")
     parser.add_argument("--buffer", action="store_true", help="size the buffer on the committed core and write the sizes again")
+    parser.add_argument("--band", action="store_true", help="plan and calibrate the band of the committed design again, tune the buffer again and write the sizes")
     args = parser.parse_args(argv)
     kit = get_kit("sky130")
     args.work = str(Path(args.work).resolve())
@@ -598,6 +601,12 @@ def main(argv=None):
         found = size_buffer(kit, sizing.design_from(sizes.read()), Path(args.work) / "buffer", args.jobs)
         print(f"buffer transformer {found['chosen']}, fingers, coupling and tail ratio {found['choice']}")
         keep(kit, found, Path(args.work) / "buffer.pickle")
+        return 0
+    if args.band:
+        found = band_again(kit, sizing.design_from(sizes.read()), Path(args.work) / "band_again", args.jobs)
+        for row in found["history"]:
+            print(f"top {row['top'] / 1e9:.4f} bottom {row['bottom'] / 1e9:.4f}: f_high at ss {row['f_high_ss']}, f_low at ff {row['f_low_ff']}")
+        keep(kit, found, Path(args.work) / "band_again.pickle")
         return 0
     found = run(kit, args.work, args.jobs)
     print(f"chosen {found['chosen']}: {found['design'].geometry()}")
@@ -769,6 +778,19 @@ def size_buffer(kit, design, work, jobs=7):
     design, figures = tuned(kit, design, buffer_edges(final), work / "retune")
     return {"rows": rows, "chosen": chosen["name"], "edges": edges, "grid": grid, "choice": choice, "history": history,
             "final": final, "load": figures, "design": design}
+
+
+def band_again(kit, design, work, jobs=7):
+    """The band planned and calibrated again on the design's transformers and bank units, then the buffer tuned again.
+
+    This is the last part of size_buffer, run where a primitive under the core changes and
+    the choices of the study stand.
+    """
+    work = Path(work)
+    design, history = calibrate(kit, design, design.geometry(), work / "band", jobs=jobs)
+    final = transients(kit, design, design.geometry(), work / "final", EDGE_CASES, jobs)
+    design, figures = tuned(kit, design, buffer_edges(final), work / "retune")
+    return {"history": history, "final": final, "load": figures, "design": design}
 
 
 def tran_harmonics(path, name, kick=KICK):
