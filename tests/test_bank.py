@@ -41,11 +41,38 @@ def test_unit_signed_off_sizes(kit, tmp_path, cell):
 def test_unit_ends_are_signed_off(kit):
     low, high = bank.SIGNED_OFF["bank_unit_min"], bank.SIGNED_OFF["bank_unit_max"]
     assert low["w"] == bank.W_MIN and low["fingers"] == 2 and low["weight"] == 1
-    assert high["w"] == bank.W_MAX and high["weight"] == bank.WEIGHT_MAX
-    assert high["fingers"] * high["weight"] == bank.FINGERS_MAX
+    assert bank.switch_fingers(low["w"], low["fingers"], low["weight"]) == (bank.W_MIN, 2)
+    assert high["w"] == bank.W_MAX == bank.FINGER_MAX and high["weight"] == bank.WEIGHT_MAX
+    assert bank.switch_fingers(high["w"], high["fingers"], high["weight"]) == (bank.FINGER_MAX, bank.FINGERS_MAX)
     model = kit.mim_model()
     assert mim_cap.square_side(kit, low["capacitance"]) == pytest.approx(2.01)
     assert mim_cap.capacitance(model, 30.0, 30.0) - high["capacitance"] * high["weight"] < 60
+
+
+@pytest.mark.parametrize("w, fingers, drawn", [
+    (8.0, 2, [(8.0, 2), (16.0, 2), (32.0, 2), (32.0, 4), (32.0, 8)]),
+    (4.0, 4, [(4.0, 4), (8.0, 4), (16.0, 4), (32.0, 4), (32.0, 8)]),
+    (2.5, 12, [(2.5, 12), (5.0, 12), (10.0, 12), (20.0, 12), (20.0, 24)]),
+    (32.0, 2, [(32.0, 2), (32.0, 4), (32.0, 8), (32.0, 16), (32.0, 32)]),
+])
+def test_switch_fingers_of_a_five_bit_bank(w, fingers, drawn):
+    assert [bank.switch_fingers(w, fingers, weight) for weight in bank.weights(5)] == drawn
+
+
+def test_switch_fingers_keep_the_switch_width():
+    assert sum(count for _, count in (bank.switch_fingers(8.0, 2, weight) for weight in bank.weights(5))) == 18
+    for w in (1.0, 2.5, 7.77, 8.0, 16.01, 31.99, 32.0):
+        for weight in range(1, bank.WEIGHT_MAX + 1):
+            width, count = bank.switch_fingers(w, 2, weight)
+            assert width * count == pytest.approx(w * 2 * weight)
+            assert w <= width <= max(w, bank.FINGER_MAX)
+
+
+def test_switch_fingers_of_a_weight_not_divisible():
+    # an odd weight keeps the finger width; 12 doubles twice, then 3 multiplies the count
+    assert bank.switch_fingers(8.0, 2, 3) == (8.0, 6)
+    assert bank.switch_fingers(8.0, 2, 12) == (32.0, 6)
+    assert bank.switch_fingers(5.0, 4, 12) == (20.0, 12)
 
 
 @pytest.mark.parametrize("sizes, message", [
@@ -53,10 +80,11 @@ def test_unit_ends_are_signed_off(kit):
     ({"weight": 17}, "weight = 17 must be a whole number from 1 to 16"),
     ({"fingers": 3}, "fingers = 3 must be even"),
     ({"fingers": 0}, "fingers = 0 must be even"),
-    ({"fingers": 66, "capacitance": 20.0}, r"at most 64 times the weight \(64 at weight 1\)"),
-    ({"fingers": 6, "weight": 16, "capacitance": 20.0}, r"\(4 at weight 16\)"),
-    ({"w": 0.99}, r"w = 0.99 um is outside 1.00 to 5.00 um"),
-    ({"w": 5.01}, r"w = 5.01 um is outside 1.00 to 5.00 um"),
+    ({"fingers": 66, "capacitance": 20.0}, r"draws 66 fingers of 2.5 um, outside 2 to 64 drawn fingers"),
+    ({"fingers": 6, "weight": 11, "capacitance": 20.0}, r"draws 66 fingers of 2.5 um, outside 2 to 64 drawn fingers"),
+    ({"w": 32.0, "fingers": 6, "weight": 11, "capacitance": 20.0}, r"draws 66 fingers of 32 um, outside 2 to 64"),
+    ({"w": 0.99}, r"w = 0.99 um is outside 1.00 to 32.00 um"),
+    ({"w": 32.01}, r"w = 32.01 um is outside 1.00 to 32.00 um"),
     ({"w": 2.505}, "off the 0.01 um grid"),
     ({"capacitance": 9.2}, r"outside the 9.2 to 1818.0 fF of one MIM"),
     ({"capacitance": 114.0, "weight": 16, "fingers": 4}, r"is 1824.0 fF, outside"),
@@ -90,8 +118,37 @@ def test_array_bits_weights_and_ports(kit, tmp_path):
     (0, 20.0, 2, "bits = 0 must be a whole number from 1 to 5"),
     (6, 20.0, 2, "bits = 6 must be a whole number from 1 to 5"),
     (5, 120.0, 2, r"at weight 16 is 1920.0 fF"),
-    (4, 20.0, 10, r"\(8 at weight 8\)"),
+    (3, 20.0, 66, r"weight 1 draws 66 fingers of 1 um"),
 ])
 def test_array_refuses_what_a_unit_cannot_take(kit, tmp_path, bits, capacitance, fingers, message):
     with pytest.raises(LayoutError, match=message):
         bank.draw_array(kit, db.Layout(), "bank", bits, capacitance, 1.0, fingers, tmp_path / "run")
+
+
+@pytest.mark.parametrize("w, fingers, weight", [(32.0, 64, 1), (32.0, 4, 16), (2.0, 64, 1)])
+def test_unit_takes_the_drawn_limit(kit, w, fingers, weight):
+    bank.check_unit(kit, 20.0, w, fingers, weight)
+
+
+def test_random_sizes_are_repeatable_and_accepted(kit):
+    sizes, refused = bank.random_sizes(kit, 40, 11)
+    assert (sizes, refused) == bank.random_sizes(kit, 40, 11)
+    assert sizes != bank.random_sizes(kit, 40, 12)[0]
+    assert len(sizes) == 40 and refused > 0
+    for size in sizes:
+        bank.check_unit(kit, **size)
+    assert {size["weight"] for size in sizes} != {1}
+    assert max(size["w"] for size in sizes) > bank.W_MAX / 2
+
+
+def test_split_row_keeps_every_finger_near_a_tap(kit, tmp_path):
+    # 64 fingers of 32 um need the tap column; the diffusion must lie within 15 um of tap (LU.2)
+    path, _ = build_cell(kit, "bank_unit_max", tmp_path / "gds", tmp_path / "runs")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("bank_unit_max")
+    diff = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("diff"))))
+    tap = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("tap"))))
+    reach = int(round(15.0 / layout.dbu))
+    assert (diff - tap.sized(reach)).is_empty()
+    assert len([cell for cell in layout.each_cell() if cell.name.startswith("bank_unit_max_row")]) == 2

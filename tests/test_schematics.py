@@ -166,10 +166,10 @@ def test_bank_unit_sizes_match_the_layout(cell, tmp_path):
     [(nets, params)] = by_model["sky130_fd_pr__cap_mim_m3_1"]
     assert nets == ["t", "x"] and params["w"] == pytest.approx(side) and params["l"] == pytest.approx(side)
 
-    fingers = sizes["fingers"] * sizes["weight"]
+    width, fingers = bank.switch_fingers(sizes["w"], sizes["fingers"], sizes["weight"])
     [(nets, params)] = by_model["sky130_fd_pr__nfet_01v8"]
     assert nets == ["x", "g", "vss", "vss"]
-    assert params["nf"] == fingers and params["w"] == pytest.approx(sizes["w"] * fingers) and params["l"] == pytest.approx(bank.SWITCH_L)
+    assert params["nf"] == fingers and params["w"] == pytest.approx(width * fingers) and params["l"] == pytest.approx(bank.SWITCH_L)
 
     resistors = by_model["sky130_fd_pr__res_xhigh_po_0p35"]
     assert len(resistors) == bank.BIAS["segments"]

@@ -7,6 +7,7 @@ unit per bit, weighted 1, 2, 4 and so on, and joins t on met5, vb on met3 and th
 """
 
 import math
+import random
 
 from mostrix import magic
 from mostrix.cells import guard_ring, mim_cap, poly_resistor, rows
@@ -16,14 +17,16 @@ from mostrix.layout import Canvas, LayoutError, read_cell, take_pins
 SIGNED_OFF = {
     "bank_unit": {"capacitance": 100.0, "w": 2.5, "fingers": 12, "weight": 1},
     "bank_unit_min": {"capacitance": 9.3, "w": 1.0, "fingers": 2, "weight": 1},
-    "bank_unit_max": {"capacitance": 110.0, "w": 5.0, "fingers": 4, "weight": 16},
+    "bank_unit_max": {"capacitance": 110.0, "w": 32.0, "fingers": 4, "weight": 16},
+    "bank_unit_wide": {"capacitance": 24.0, "w": 8.0, "fingers": 2, "weight": 16},
 }
 
 PORTS = ("t", "g", "vb", "vss")
 
 SWITCH_L = 0.15
+FINGER_MAX = 32.0
 W_MIN = 1.0
-W_MAX = 5.0
+W_MAX = FINGER_MAX
 FINGERS_MAX = 64
 WEIGHT_MAX = 16
 BITS_MAX = 5
@@ -40,20 +43,45 @@ RING_WIDTH = 0.42
 GAP = 1.0
 CAPM_VIA_SPACE = 0.2
 
+# A long strip fed through one via1 adds the via and most of its own met1 to the switch, so
+# a finger gets one pair of met2 taps (drain and source) for every TAP_PITCH of its width.
+TAP_PITCH = 4.0
+
+# a switch's diffusion within this of a tap, under the 15 um of LU.2; tap column between split rows
+LATCHUP_REACH = 14.0
+TAP_WIDTH = 0.42
+TAP_GAP = 0.3
+
+
+def switch_fingers(w, fingers, weight):
+    """Finger width and finger count of the switch of a unit of this weight.
+
+    The weight-1 switch has fingers of w. At higher weights the finger width doubles while it
+    stays within FINGER_MAX and the weight divides by two, and the rest of the weight multiplies
+    the count, so the switch is always w * fingers * weight wide.
+    """
+    width, rest = w, weight
+    while rest % 2 == 0 and 2 * width <= FINGER_MAX + 1e-9:
+        width, rest = 2 * width, rest // 2
+    return round(width, 6), fingers * rest
+
 
 def check_unit(kit, capacitance, w, fingers, weight):
     if isinstance(weight, bool) or not isinstance(weight, int) or not 1 <= weight <= WEIGHT_MAX:
         raise LayoutError(f"bank_unit weight = {weight} must be a whole number from 1 to {WEIGHT_MAX}")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2 or fingers * weight > FINGERS_MAX:
-        raise LayoutError(
-            f"bank_unit fingers = {fingers} must be even, at least 2 and at most {FINGERS_MAX} times the weight "
-            f"({FINGERS_MAX // weight} at weight {weight}), so both ends of the switch are sources"
-        )
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise LayoutError(f"bank_unit fingers = {fingers} must be even and at least 2, so both ends of the switch are sources")
     grid = kit.mos_grid
     if abs(w / grid - round(w / grid)) > 1e-6:
         raise LayoutError(f"bank_unit w = {w} um is off the {grid} um grid that Magic's device generator draws")
     if not W_MIN - 1e-9 <= w <= W_MAX + 1e-9:
         raise LayoutError(f"bank_unit w = {w} um is outside {W_MIN:.2f} to {W_MAX:.2f} um")
+    width, count = switch_fingers(w, fingers, weight)
+    if count > FINGERS_MAX:
+        raise LayoutError(
+            f"bank_unit fingers = {fingers} at w = {w} um and weight {weight} draws {count} fingers of {width:g} um, "
+            f"outside 2 to {FINGERS_MAX} drawn fingers"
+        )
     model = kit.mim_model()
     limits = kit.mim_limits[kit.devices["mim"]]
     low = mim_cap.capacitance(model, limits["w_min"], limits["l_min"])
@@ -65,25 +93,104 @@ def check_unit(kit, capacitance, w, fingers, weight):
         )
 
 
+def random_sizes(kit, count, seed):
+    """count unit sizes drawn uniformly over what check_unit accepts, and the number of draws refused."""
+    generator = random.Random(seed)
+    model = kit.mim_model()
+    limits = kit.mim_limits[kit.devices["mim"]]
+    high = mim_cap.capacitance(model, limits["w_max"], limits["l_max"])
+    grid = kit.mos_grid
+
+    sizes, refused = [], 0
+    while len(sizes) < count:
+        size = {
+            "capacitance": round(generator.randint(1, math.floor(10 * high)) / 10, 1),
+            "w": round(generator.randint(round(W_MIN / grid), round(W_MAX / grid)) * grid, 6),
+            "fingers": 2 * generator.randint(1, FINGERS_MAX // 2),
+            "weight": generator.randint(1, WEIGHT_MAX),
+        }
+        try:
+            check_unit(kit, **size)
+        except LayoutError:
+            refused += 1
+            continue
+        sizes.append(size)
+    return sizes, refused
+
+
+def _rows(kit, layout, name, w, counts, run_dir):
+    """Switch rows of these finger counts from Magic's generator, each centred on its diffusion."""
+    params = {"w": w, "l": SWITCH_L, "guard": 0, "topc": 1, "botc": 1, "full_metal": 1}
+    devices = {f"{name}_dev{index}": (kit.devices["nfet"], dict(params, nf=count)) for index, count in enumerate(counts)}
+    gds = magic.generate(kit, devices, run_dir)
+    diff = layout.layer(*kit.layer("diff"))
+    return [read_cell(layout, gds[device], device, f"{name}_row{index}", centre_on=diff) for index, device in enumerate(devices)]
+
+
+def _shifted(features, dx):
+    return {
+        "strips": [(x + dx, left + dx, right + dx) for x, left, right in features["strips"]],
+        "fingers": [{"pads": [(x0 + dx, y0, x1 + dx, y1) for x0, y0, x1, y1 in finger["pads"]]} for finger in features["fingers"]],
+    }
+
+
 def _switch(kit, layout, name, w, fingers, run_dir):
     """The switch row, its buses and gate wiring, in a cell of its own; returns the cell and its nets."""
-    params = {"w": w, "l": SWITCH_L, "nf": fingers, "guard": 0, "topc": 1, "botc": 1, "full_metal": 1}
-    gds = magic.generate(kit, {f"{name}_dev": (kit.devices["nfet"], params)}, run_dir)
-    row = read_cell(layout, gds[f"{name}_dev"], f"{name}_dev", f"{name}_row", centre_on=layout.layer(*kit.layer("diff")))
+    diff = layout.layer(*kit.layer("diff"))
+    [row] = _rows(kit, layout, name, w, [fingers], run_dir)
     features = rows.row_features(kit, row)
     cell = layout.create_cell(f"{name}_switch")
     canvas = Canvas(kit, layout, cell)
-    canvas.place(row)
 
-    # drains reach the x bus above the middle, sources the vss bus below it
-    strips = features["strips"]
-    x_bus, s_bus = w / 4, -w / 4
-    for index, (sx, _, _) in enumerate(strips):
-        y = s_bus if index % 2 == 0 else x_bus
-        box = (sx - VIA_PAD / 2, y - VIA_PAD / 2, sx + VIA_PAD / 2, y + VIA_PAD / 2)
-        canvas.rect("met1", *box)
-        canvas.rect("met2", *box)
-        canvas.via("met1", "met2", *box)
+    # Wide fingers in a long row leave the middle of the diffusion more than 15 um from the
+    # ring (LU.2), so such a row is split in two even halves with a tap column between them.
+    pads_top = max(pad[3] for finger in features["fingers"] for pad in finger["pads"])
+    across = features["strips"][-1][2] - features["strips"][0][1] + GATE_BAR_GAP + VIA_PAD
+    tap_column = None
+    if min(across, 2 * pads_top) / 2 + RING_CLEARANCE > LATCHUP_REACH:
+        layout.delete_cell(row.cell_index())
+        half = 2 * math.ceil(fingers / 4)
+        halves = _rows(kit, layout, name, w, [half, fingers - half], run_dir / "split")
+        widths = [part.dbbox_per_layer(diff).width() for part in halves]
+        offsets = [kit.snap(-(TAP_WIDTH / 2 + TAP_GAP + widths[0] / 2)), kit.snap(TAP_WIDTH / 2 + TAP_GAP + widths[1] / 2)]
+        parts = []
+        for part, offset in zip(halves, offsets):
+            canvas.place(part, offset, 0.0)
+            parts.append(_shifted(rows.row_features(kit, part), offset))
+        tap_column = (-TAP_WIDTH / 2, -w / 2, TAP_WIDTH / 2, w / 2)
+    else:
+        canvas.place(row)
+        parts = [features]
+
+    # The finger is cut into sections of one tap pair each. In every section the drains reach
+    # an x bus a quarter section above its middle and the sources a vss bus as far below.
+    sections = max(1, int(w // TAP_PITCH + 1e-9))
+    height = w / sections
+    middles = [kit.snap(-w / 2 + (index + 0.5) * height) for index in range(sections)]
+    x_buses = [kit.snap(middle + height / 4) for middle in middles]
+    s_buses = [kit.snap(middle - height / 4) for middle in middles]
+    for part in parts:
+        for index, (sx, _, _) in enumerate(part["strips"]):
+            for y in s_buses if index % 2 == 0 else x_buses:
+                box = (sx - VIA_PAD / 2, y - VIA_PAD / 2, sx + VIA_PAD / 2, y + VIA_PAD / 2)
+                canvas.rect("met1", *box)
+                canvas.rect("met2", *box)
+                canvas.via("met1", "met2", *box)
+    strips = [strip for part in parts for strip in part["strips"]]
+    features = {"fingers": [finger for part in parts for finger in part["fingers"]]}
+
+    # tap column, on every source bus; its implant meets the rows' own
+    if tap_column is not None:
+        x0, y0, x1, y1 = tap_column
+        for layer in ("tap", "li1", "met1"):
+            canvas.rect(layer, *tap_column)
+        grow = kit.rules["implant_encl_diff"]
+        canvas.rect("psdm", x0 - TAP_GAP + grow, y0 - grow, x1 + TAP_GAP - grow, y1 + grow)
+        canvas.cuts("licon", *tap_column, enclosure=kit.rules["tap_encl_licon"])
+        canvas.cuts("mcon", *tap_column, enclosure=kit.rules["met1_encl_mcon"])
+        for y in s_buses:
+            canvas.rect("met2", x0, y - VIA_PAD / 2, x1, y + VIA_PAD / 2)
+            canvas.via("met1", "met2", x0, y - VIA_PAD / 2, x1, y + VIA_PAD / 2)
     left, right = strips[0][1], strips[-1][2]
 
     # gate pads alternate between the ends of the fingers, so a bar joins each end and a
@@ -100,7 +207,7 @@ def _switch(kit, layout, name, w, fingers, run_dir):
     inner = tuple(kit.snap(value) for value in (
         box.left - RING_CLEARANCE, box.bottom - RING_CLEARANCE, box.right + RING_CLEARANCE, box.top + RING_CLEARANCE))
     canvas.place(guard_ring.draw(kit, layout, f"{name}_ring", inner, RING_WIDTH, "p"))
-    return cell, {"x_bus": x_bus, "s_bus": s_bus, "strips": (left, right), "gate": connector, "inner": inner}
+    return cell, {"x_buses": x_buses, "s_buses": s_buses, "strips": (left, right), "gate": connector, "inner": inner}
 
 
 def _unit(kit, layout, name, capacitance, w, fingers, weight, run_dir):
@@ -110,7 +217,8 @@ def _unit(kit, layout, name, capacitance, w, fingers, weight, run_dir):
     canvas = Canvas(kit, layout, top)
 
     # switch in its ring
-    switch, nets = _switch(kit, layout, name, w, fingers * weight, run_dir / "switch")
+    finger_w, finger_count = switch_fingers(w, fingers, weight)
+    switch, nets = _switch(kit, layout, name, finger_w, finger_count, run_dir / "switch")
     canvas.place(switch)
     inner = nets["inner"]
     ring_left, ring_right = inner[0] - RING_WIDTH, inner[2] + RING_WIDTH
@@ -131,25 +239,35 @@ def _unit(kit, layout, name, capacitance, w, fingers, weight, run_dir):
     head_p = bias_pins["p"][1].moved(bias_x, 0.0)
     head_n = bias_pins["n"][1].moved(bias_x, 0.0)
 
-    # x: from the MIM's tongue along the x bus to the resistor's head
-    y = nets["x_bus"]
+    # x: the buses from the MIM's tongue, joined there, and the one nearest the resistor's head on to it
+    buses = nets["x_buses"]
     via = kit.cuts["via2"]
     pad = via["size"] + 2 * max(via["below"], via["above"])
     drop = head_p.center().x
-    canvas.rect("met2", tongue.left, y - VIA_PAD / 2, drop + VIA_PAD / 2, y + VIA_PAD / 2)
-    landing = min(max(y, tongue.bottom + pad / 2), tongue.top - pad / 2)
-    canvas.rect("met2", tongue.left, min(y, landing) - pad / 2, tongue.right, max(y, landing) + pad / 2)
-    canvas.via("met2", "met3", tongue.left + CAPM_VIA_SPACE, landing - pad / 2, tongue.right, landing + pad / 2)
     head_y = head_p.center().y
-    canvas.rect("met2", drop - VIA_PAD / 2, head_y - VIA_PAD / 2, drop + VIA_PAD / 2, y + VIA_PAD / 2)
+    y = min(buses, key=lambda bus: abs(bus - head_y))
+    for bus in buses:
+        end = drop + VIA_PAD / 2 if bus == y else nets["strips"][1]
+        canvas.rect("met2", tongue.left, bus - VIA_PAD / 2, end, bus + VIA_PAD / 2)
+    landing = min(max(y, tongue.bottom + pad / 2), tongue.top - pad / 2)
+    low, high = min(buses + [landing]), max(buses + [landing])
+    canvas.rect("met2", tongue.left, low - pad / 2, tongue.right, high + pad / 2)
+    reach = (landing - pad / 2, landing + pad / 2)
+    if len(buses) > 1:
+        reach = (max(low - pad / 2, tongue.bottom), min(high + pad / 2, tongue.top))
+    canvas.via("met2", "met3", tongue.left + CAPM_VIA_SPACE, reach[0], tongue.right, reach[1])
+    canvas.rect("met2", drop - VIA_PAD / 2, min(head_y, y) - VIA_PAD / 2, drop + VIA_PAD / 2, max(head_y, y) + VIA_PAD / 2)
     canvas.rect("met1", drop - VIA_PAD / 2, head_y - VIA_PAD / 2, drop + VIA_PAD / 2, head_y + VIA_PAD / 2)
     canvas.via("met1", "met2", drop - VIA_PAD / 2, head_y - VIA_PAD / 2, drop + VIA_PAD / 2, head_y + VIA_PAD / 2)
 
-    # vss: the source bus down onto the right side of the ring, and the resistor's ring to it
-    y = nets["s_bus"]
-    canvas.rect("met2", nets["strips"][0], y - VIA_PAD / 2, ring_right, y + VIA_PAD / 2)
-    canvas.rect("met2", inner[2], y - VIA_PAD / 2, ring_right, y + VIA_PAD / 2)
-    canvas.via("met1", "met2", inner[2], y - VIA_PAD / 2, ring_right, y + VIA_PAD / 2)
+    # vss: each source bus down onto the right side of the ring, and the resistor's ring to it.
+    # Several buses also reach the left side, so the ring carries the current both ways round.
+    start = nets["strips"][0] if len(nets["s_buses"]) == 1 else ring_left
+    for y in nets["s_buses"]:
+        canvas.rect("met2", start, y - VIA_PAD / 2, ring_right, y + VIA_PAD / 2)
+        canvas.via("met1", "met2", inner[2], y - VIA_PAD / 2, ring_right, y + VIA_PAD / 2)
+        if len(nets["s_buses"]) > 1:
+            canvas.via("met1", "met2", ring_left, y - VIA_PAD / 2, inner[0], y + VIA_PAD / 2)
     bias_ring = layout.cell(f"{name}_bias_ring").dbbox_per_layer(layout.layer(*kit.layer("met1"))).moved(bias_x, 0.0)
     canvas.rect("met1", ring_right - RING_WIDTH, inner[1] - RING_WIDTH, bias_ring.left + RING_WIDTH, inner[1])
 
