@@ -12,7 +12,7 @@ NMIRRORS := mirror mirror_min mirror_wide mirror_long
 PMIRRORS := mirror_p mirror_max mirror_long_p
 RESISTORS := poly_resistor poly_resistor_min poly_resistor_max poly_resistor_xhigh poly_resistor_xhigh_max
 CAPACITORS := mim_cap mim_cap_min mim_cap_max mim_cap_oblong
-UNITS := bank_unit bank_unit_min bank_unit_max
+UNITS := bank_unit bank_unit_min bank_unit_max bank_unit_wide
 TRANSFORMERS := transformer transformer_min transformer_max transformer_lead31 transformer_lo transformer_buf
 CELLS := $(PAIRS) guard_ring guard_ring_nwell guard_ring_double $(NMIRRORS) $(PMIRRORS) $(RESISTORS) $(CAPACITORS) $(UNITS) $(TRANSFORMERS)
 BENCHES := mirror pair bank
@@ -23,7 +23,7 @@ MODELS := $(TRANSFORMERS:%=build/models/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice) $(LO_CELLS:%=build/netlist/%.spice) $(LO_BENCHES:%=build/benches/%.spice)
 SOURCES := $(wildcard mostrix/*.py mostrix/cells/*.py mostrix/kits/*.py)
 
-.PHONY: all venv layout netlist models check-geometry pytest signoff test pending sweep-transformer study study-buffer study-report clean
+.PHONY: all venv layout netlist models check-geometry pytest signoff test pending sweep-transformer sweep-bank study study-buffer study-report clean
 
 all: venv layout netlist models signoff
 
@@ -94,12 +94,15 @@ signoff: layout netlist models
 	$(SIGNOFF) run signoff/prim_sky130.toml
 	$(SIGNOFF) run signoff/lo_sky130.toml
 
-# random transformer sizes through DRC and LVS in build/sweep, outside CI
+# random transformer sizes through DRC and LVS in build/sweep, and bank unit sizes in build/sweep_bank, outside CI
 SWEEP_COUNT ?= 30
 SWEEP_SEED ?= 1
 
 sweep-transformer: venv
 	$(PYTHON) scripts/sweep_transformer.py --count $(SWEEP_COUNT) --seed $(SWEEP_SEED) --signoff $(SIGNOFF)
+
+sweep-bank: venv
+	$(PYTHON) scripts/sweep_bank.py --count $(SWEEP_COUNT) --seed $(SWEEP_SEED) --signoff $(SIGNOFF)
 
 pending:
 	@echo "signoff/pending, what is not met or not built yet:"

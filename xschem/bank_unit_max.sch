@@ -23,7 +23,7 @@ C {lab_pin.sym} 0 -180 0 0 {name=l9 sig_type=std_logic lab=t}
 C {lab_pin.sym} 0 -120 0 0 {name=l10 sig_type=std_logic lab=x}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
-W=320
+W=2048
 nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
