@@ -1,3 +1,5 @@
+import re
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -152,3 +154,65 @@ def test_split_row_keeps_every_finger_near_a_tap(kit, tmp_path):
     reach = int(round(15.0 / layout.dbu))
     assert (diff - tap.sized(reach)).is_empty()
     assert len([cell for cell in layout.each_cell() if cell.name.startswith("bank_unit_max_row")]) == 2
+
+
+def switch_op(kit, tmp_path, finger, count):
+    """ngspice's on-resistance of a switch of count fingers of finger um, and its one finger's gds, at tt."""
+    device = f"{kit.devices['nfet']} L={bank.SWITCH_L} W={finger * count:g} nf={count}"
+    deck = "\n".join([
+        "* bank switch on-resistance",
+        f".lib {kit.models} tt",
+        "Vg g 0 1.8",
+        "Vd d 0 1m",
+        "Vf f 0 1m",
+        f"Xswitch d g 0 0 {device} m=1",
+        f"Xfinger f g 0 0 {kit.devices['nfet']} L={bank.SWITCH_L} W={finger:g} nf=1 m=1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let ron = 1m / (-i(vd))",
+        f"let gds = @m.xfinger.m{kit.devices['nfet']}[gds]",
+        "print ron gds",
+        ".endc",
+        ".end",
+        "",
+    ])
+    path = tmp_path / "switch.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = [float(value) for value in re.findall(r"^\S+\s*=\s*(\S+)$", result.stdout, re.M)]
+    assert len(values) == 2, result.stdout[-2000:]
+    return values
+
+
+def test_wide_switch_on_resistance_by_hand(kit, tmp_path):
+    sizes = bank.SIGNED_OFF["bank_unit_wide"]
+    finger, count = bank.switch_fingers(sizes["w"], sizes["fingers"], sizes["weight"])
+    assert (finger, count) == (32.0, 8)
+    simulated, gds = switch_op(kit, tmp_path, finger, count)
+
+    # channel and the model's own source and drain resistance, rdsw over the width
+    model = kit.mos_bin(kit.devices["nfet"], "tt", finger, bank.SWITCH_L)
+    series = model["rdsw"] / (1 + model["prwg"] * 1.8) / finger ** model["wr"]
+    by_hand = (1 / gds + series) / count
+    assert by_hand == pytest.approx(simulated, rel=0.2)
+
+    # what only the layout has: licon, mcon, strips and via1 taps, counted on the drawn row
+    path, _ = build_cell(kit, "bank_unit_wide", tmp_path / "gds", tmp_path / "runs")
+    layout = db.Layout()
+    layout.read(str(path))
+    row = layout.cell("bank_unit_wide_row0")
+    strips = count + 1
+    licons = row.shapes(layout.layer(*kit.layer("licon"))).size() - count
+    mcons = row.shapes(layout.layer(*kit.layer("mcon"))).size() - count
+    sections = int(finger // bank.TAP_PITCH)
+    sheet = kit.contact_res_model()
+    strip = (sheet["rcn"] / (licons / strips) + sheet["rcl1"] / (mcons / strips)
+             + sheet["rcvia"] / sections + 0.146 * sheet["rm1"] / 0.23 * finger / sections ** 2)
+
+    # inner strips carry two fingers, the two end sources one
+    drains, sources = count // 2, count // 2 + 1
+    layout_only = strip * (drains / (count / 2) ** 2 + ((sources - 2) + 2 / 4) / (count / 2) ** 2)
+    assert 0.5 < layout_only < 2.0
+    print(f"switch {simulated:.3f} ohm in ngspice, {by_hand:.3f} ohm by hand, strips and contacts {layout_only:.3f} ohm")

@@ -322,6 +322,31 @@ class Kit:
         (found["via4"],) = _find(text, rf"^\+\s*rcvia4\s*=\s*{NUMBER}\s*$", "rcvia4", where)
         return found
 
+    def contact_res_model(self, corner="nom", rescap=None):
+        """Sheet resistances (ohm/sq) and contact resistances (ohm per cut) of the kit's r+c files at one res corner.
+
+        Returns n+ diffusion (rdn), li1 (rl1), met1 and met2 (rm1, rm2) sheets, and licon on n+
+        diffusion (rcn), mcon (rcl1), via1 (rcvia) and via2 (rcvia2) cuts.
+        """
+        rescap = Path(rescap) if rescap is not None else self.models.parent / "rescap"
+        text, where = _corner_file(rescap, RESCAP_CORNERS, corner, "res")
+        return {name: _find(text, rf"^\+\s*{name}\s*=\s*{NUMBER}\s*$", name, where)[0]
+                for name in ("rdn", "rl1", "rm1", "rm2", "rcn", "rcl1", "rcvia", "rcvia2")}
+
+    def mos_bin(self, device, process, w, l, folder=None):
+        """The parameters of the model bin of DEVICE that holds one finger of w x l um, at a process corner."""
+        folder = Path(folder) if folder is not None else self.root / "libs.ref/sky130_fd_pr/spice"
+        text = _read(folder, f"{device}__{process}.pm3.spice")
+        found = []
+        for match in re.finditer(r"^\.model\s+(\S+)\s+[np]mos\b(.*?)(?=^\.model|\Z)", text, re.MULTILINE | re.DOTALL):
+            values = {key.lower(): float(value) for key, value in re.findall(rf"\b(\w+)\s*=\s*{NUMBER}", match.group(2))}
+            if all(key in values for key in ("lmin", "lmax", "wmin", "wmax")) and \
+                    values["lmin"] <= l * 1e-6 < values["lmax"] and values["wmin"] <= w * 1e-6 <= values["wmax"] * (1 + 1e-9):
+                found.append(values)
+        if len(found) != 1:
+            raise KitError(f"{folder / f'{device}__{process}.pm3.spice'} has {len(found)} bins for w = {w} um, l = {l} um, not 1")
+        return found[0]
+
     def extract_rules(self, path=None):
         """The heights and capacitance rules of met4 and met5 in Magic's tech file.
 
