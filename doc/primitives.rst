@@ -501,9 +501,53 @@ kOhm, about 10 uA.
 
 The unit takes the capacitance of weight 1, the switch's w per finger, its
 fingers at weight 1 and the weight. The MIM is the square nearest the weight
-times the capacitance, and the switch has the weight times the fingers, in one
-row with sources at both ends. The gate contacts, which Magic alternates
-between the two ends of the fingers, are joined by a met1 bar at each end.
+times the capacitance. The switch is always w times fingers times weight wide,
+in one row with sources at both ends, and its fingers widen with the weight.
+Magic extracts every finger as its own device and the switch gate is a DC
+node, so wide fingers keep the block's device count down at no cost at the
+tank frequencies. The rule (``bank.switch_fingers``) is as follows. The
+weight-1 switch has the given fingers of w. At higher weights the finger width
+is doubled while it stays at or under FINGER_MAX (32 um) and the weight stays
+divisible by two, and the rest of the weight multiplies the finger count. For
+w = 8 um and 2 fingers, a five-bit bank draws 18 fingers:
+
+.. list-table:: Switch fingers of a five-bit bank at w = 8 um and 2 fingers
+   :header-rows: 1
+
+   * - weight
+     - 1
+     - 2
+     - 4
+     - 8
+     - 16
+   * - finger width (um)
+     - 8
+     - 16
+     - 32
+     - 32
+     - 32
+   * - fingers
+     - 2
+     - 2
+     - 2
+     - 4
+     - 8
+
+An odd weight keeps the finger width (weight 3 at 8 um draws 6 fingers of
+8 um), and weight 12 draws 6 fingers of 32 um.
+
+The gate contacts, which Magic alternates between the two ends of the fingers,
+are joined by a met1 bar at each end. Each finger is cut into sections of
+about 4 um, and each section has one via1 tap from every drain strip to an x
+bus on met2 a quarter section above its middle, and one from every source
+strip to a vss bus a quarter section below it. A 32 um strip with a single tap
+would put 4.5 ohm of via1 and most of the strip's met1 in series with each
+finger. The x buses are joined over the MIM's bottom-plate tongue, which takes
+them through a column of via2 cuts, and the vss buses reach both sides of the
+ring when there is more than one. Where the middle of a wide, long row would
+lie more than 15 um from the ring (LU.2), the row is split into two halves
+with an even number of fingers each, and a p-tap column on every vss bus is
+placed between them. bank_unit_max is drawn that way.
 
 .. list-table:: Ranges of bank_unit
    :header-rows: 1
@@ -515,14 +559,23 @@ between the two ends of the fingers, are joined by a met1 bar at each end.
      - 9.2 to 1818 fF
      - one MIM of 2 to 30 um
    * - w
-     - 1 to 5 um, on 0.01 um
-     - the two met2 buses over a finger; the largest size signed off
+     - 1 to 32 um, on 0.01 um
+     - FINGER_MAX, the widest finger drawn
    * - fingers
-     - even, at least 2, at most 64 in all
+     - even, at least 2, and at most 64 drawn fingers after ``switch_fingers``
      - sources at both ends of the row; the largest row signed off
    * - weight
      - 1 to 16
      - the largest MIM
+
+The ends of every range are signed off by bank_unit_min (one weight-1 finger
+pair of 1 um) and bank_unit_max (64 fingers of 32 um at weight 16), and the
+block's top-bit unit by bank_unit_wide. Random sizes between the ends are
+drawn by ``bank.random_sizes``, uniformly over what ``check_unit`` accepts,
+and put through ``signoff run --only drc,lvs`` by ``make sweep-bank``
+(scripts/sweep_bank.py, into build/sweep_bank). The run with SWEEP_COUNT=30 and
+SWEEP_SEED=1 drew 30 sizes, with 228 draws refused, and every size was clean
+in DRC (30 of 30) and LVS (60 of 60 items).
 
 bank_array places one unit per bit, weighted 1, 2, 4 and so on from bit0,
 side by side. The MIM plates rise on met4 to a met5 strap (t), a met1 bus
@@ -623,6 +676,73 @@ does the stretch row bank_q_6g (at least 6). tests/test_benches.py runs the
 bench on a stand-in unit of ideal parts (100 fF, a 50 fF switch node and 52.3
 or 53.8 ohm, which put q_on just over and just under 15) and holds every
 figure within 0.2% of the complex arithmetic.
+
+The wide unit
+~~~~~~~~~~~~~
+
+bank_unit_wide is the block's top-bit unit: 24 fF at weight 16 (a 13.71 um
+MIM) with w = 8 um and 2 fingers, drawn as 8 fingers of 32 um. It has 1.5 fF
+of MIM per um of switch against 3.3 fF in bank_unit, so its Q is higher and
+its capacitance ratio lower. The bank bench was run on both units, each with
+its own pair of sources, and printed every figure once for each. The wide
+unit's figures:
+
+.. list-table:: bank bench on the extracted bank_unit_wide, from ``signoff run signoff/prim_sky130.toml`` with the bench on both units (branch i18-bank-wide-bench)
+   :header-rows: 1
+
+   * - corner
+     - c_on (fF)
+     - c_off (fF)
+     - c_ratio
+     - q_on
+     - q_on_6ghz
+   * - tt
+     - 402.74
+     - 133.91
+     - 3.01
+     - 67.7
+     - 22.7
+   * - ss
+     - 452.57
+     - 144.17
+     - 3.14
+     - 45.5
+     - 15.3
+   * - ff
+     - 355.94
+     - 123.49
+     - 2.88
+     - 137.8
+     - 46.0
+
+bank_q and bank_q_6g hold at every corner, but bank_ratio (at least 3) is
+missed at ff, so that run ended SIGNOFF FAIL and the bench stays on bank_unit
+alone on this branch. bank_unit's own figures were unchanged by that run. The
+extracted switch and its wiring put about 190 fF on x at ff, against 356 fF
+of c_on. Of that, 60 fF is wiring (56 fF to vss, which we take to be mostly
+the sidewalls of the 32 um source and drain strips). With one tap pair per finger in place of
+eight, c_ratio at ff was 2.97 in a scratch run, so the taps cost 0.09 and are
+not the cause. Meeting 3 at ff takes more MIM per um of switch than the wide
+unit has.
+
+The switch's on-resistance was checked by hand against ngspice
+(tests/test_bank.py). For the top-bit switch, 8 fingers of 32 um at tt with
+the gate at 1.8 V and 1 mV across it, ngspice gives 2.94 ohm on the devices
+as the schematic and the extracted netlist have them. By hand, one finger's
+gds from the model at that bias is 0.0509 S (19.63 ohm), and the model bin's
+rdsw of 65.97 ohm um, divided by 1 + prwg vgs, adds 1.99 ohm over 32 um. Eight
+fingers give 2.70 ohm, 8% under ngspice. The model carries the channel and
+that source and drain resistance. Only the layout has the contacts and
+strips. From the kit's r+c figures (182 ohm per licon on n+ diffusion, 9.3
+ohm per mcon, 4.5 ohm per via1, 0.125 ohm/sq of met1) and the drawn counts
+(94 licon and about 90 mcon on each strip, 8 taps a strip), they come to 1.24
+ohm more for the switch, most of it the licon. The bank bench runs on a
+netlist without wire resistance, so it sees none of this. In a scratch
+extraction of bank_unit_wide with parasitics = "rc", the real part of the
+impedance from t at 100 MHz with the switch on was 7.62 ohm against 2.92 ohm
+from the capacitance-only netlist. About 2.9 ohm of the difference is the path
+from the vss buses round the ring to the vss port, and 1.2 ohm the x path
+through the tongue's via2. With 7.62 ohm, q_on at tt would be about 26.
 
 Pair offset
 -----------
@@ -765,9 +885,13 @@ schematic in LVS:
      - 210.05
      - 6.5
    * - bank_unit_max
-     - 110 fF x 16, switch 5 um x 64 fingers
-     - 2127.35
-     - 181.0
+     - 110 fF x 16, switch 32 um x 64 fingers in two halves
+     - 2535.95
+     - 540.0
+   * - bank_unit_wide
+     - 24 fF x 16, switch 32 um x 8 fingers
+     - 995.86
+     - 92.2
 
 Sizes between the ends were tried in scratch runs of ``signoff run --only
 drc,lvs`` while the ranges were set, and the faults that they found set the
