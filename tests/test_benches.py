@@ -107,7 +107,12 @@ def bank_expected(cmim, cx, ron, frequency):
     }
 
 
-# switch resistances that put q_on just under and just over 15 at 2 GHz
+def figures(output, name):
+    return [float(value) for value in re.findall(rf"^{name}\s*=\s*(\S+)", output, re.M)]
+
+
+# Switch resistances that put q_on just under and just over 15 at 2 GHz. The bench prints
+# every figure for bank_unit and then for bank_unit_wide, whose stand-in is two in parallel.
 @pytest.mark.parametrize("ron", [53.8, 52.3])
 def test_bank_bench_reads_c_and_q(bank_deck, tmp_path, ron):
     cmim, cx = 100e-15, 50e-15
@@ -115,9 +120,16 @@ def test_bank_bench_reads_c_and_q(bank_deck, tmp_path, ron):
     assert status == 0, output[-2000:]
     expected = bank_expected(cmim, cx, ron, 2e9)
     for name, value in expected.items():
-        assert figure(output, name) == pytest.approx(value, rel=2e-3), name
-    assert figure(output, "q_on_6ghz") == pytest.approx(bank_expected(cmim, cx, ron, 6e9)["q_on"], rel=2e-3)
+        scale = 2 if name in ("c_on_ff", "c_off_ff") else 1
+        assert figures(output, name) == [pytest.approx(value, rel=2e-3), pytest.approx(scale * value, rel=2e-3)], name
+    assert figures(output, "q_on_6ghz") == [pytest.approx(bank_expected(cmim, cx, ron, 6e9)["q_on"], rel=2e-3)] * 2
     assert (expected["q_on"] < 15) == (ron > 53)
+
+
+def test_bank_bench_holds_both_units(bank_deck):
+    assert re.search(r"^xon ton vdd vb 0 bank_unit$", bank_deck, re.M)
+    assert re.search(r"^xwon twon vdd vb 0 bank_unit_wide$", bank_deck, re.M)
+    assert re.search(r"^xwoff twoff 0 vb 0 bank_unit_wide$", bank_deck, re.M)
 
 
 def test_bank_bench_without_the_cell_prints_nothing(bank_deck, tmp_path):
