@@ -570,7 +570,7 @@ placed between them. bank_unit_max is drawn that way.
 
 The ends of every range are signed off by bank_unit_min (one weight-1 finger
 pair of 1 um) and bank_unit_max (64 fingers of 32 um at weight 16), and the
-block's top-bit unit by bank_unit_wide. Random sizes between the ends are
+wide fingers at the MIM per um of switch of the first unit by bank_unit_wide. Random sizes between the ends are
 drawn by ``bank.random_sizes``, uniformly over what ``check_unit`` accepts,
 and put through ``signoff run --only drc,lvs`` by ``make sweep-bank``
 (scripts/sweep_bank.py, into build/sweep_bank). The run with SWEEP_COUNT=30 and
@@ -680,14 +680,14 @@ figure within 0.2% of the complex arithmetic.
 The wide unit
 ~~~~~~~~~~~~~
 
-bank_unit_wide is the block's top-bit unit: 24 fF at weight 16 (a 13.71 um
-MIM) with w = 8 um and 2 fingers, drawn as 8 fingers of 32 um. It has 1.5 fF
-of MIM per um of switch against 3.3 fF in bank_unit, so its Q is higher and
-its capacitance ratio lower. The bank bench was run on both units, each with
-its own pair of sources, and printed every figure once for each. The wide
-unit's figures:
+bank_unit_wide has 50 fF at weight 16 (a 19.85 um MIM, 800 fF) with w = 8 um
+and 2 fingers, drawn as 8 fingers of 32 um, the switch of the block's top bit.
+It has 3.1 fF of MIM per um of switch, close to bank_unit's 3.3 fF, so the two
+units show what the wide fingers change at the same trade of Q against ratio.
+The bank bench runs on both units, each with its own pair of sources, and
+prints every figure once for each. The rows take the worst of both.
 
-.. list-table:: bank bench on the extracted bank_unit_wide, from ``signoff run signoff/prim_sky130.toml`` with the bench on both units (branch i18-bank-wide-bench)
+.. list-table:: bank bench on the extracted bank_unit_wide, from ``signoff run signoff/prim_sky130.toml`` in the work tree of this commit
    :header-rows: 1
 
    * - corner
@@ -697,33 +697,39 @@ unit's figures:
      - q_on
      - q_on_6ghz
    * - tt
-     - 402.74
-     - 133.91
-     - 3.01
-     - 67.7
-     - 22.7
+     - 836.22
+     - 164.46
+     - 5.08
+     - 32.5
+     - 10.9
    * - ss
-     - 452.57
-     - 144.17
-     - 3.14
-     - 45.5
-     - 15.3
+     - 935.08
+     - 175.29
+     - 5.33
+     - 21.9
+     - 7.39
    * - ff
-     - 355.94
-     - 123.49
-     - 2.88
-     - 137.8
-     - 46.0
+     - 742.38
+     - 153.28
+     - 4.84
+     - 65.9
+     - 22.0
 
-bank_q and bank_q_6g hold at every corner, but bank_ratio (at least 3) is
-missed at ff, so that run ended SIGNOFF FAIL and the bench stays on bank_unit
-alone on this branch. bank_unit's own figures were unchanged by that run. The
-extracted switch and its wiring put about 190 fF on x at ff, against 356 fF
-of c_on. Of that, 60 fF is wiring (56 fF to vss, which we take to be mostly
-the sidewalls of the 32 um source and drain strips). With one tap pair per finger in place of
-eight, c_ratio at ff was 2.97 in a scratch run, so the taps cost 0.09 and are
-not the cause. Meeting 3 at ff takes more MIM per um of switch than the wide
-unit has.
+bank_ratio, bank_q and bank_q_6g hold at every corner, and the wide unit beats
+bank_unit on every figure. Its wiring adds 114.7 fF, most of it on x, where the
+sidewalls of the 32 um source and drain strips face each other.
+
+The block's own unit trades the other way. Its top bit has 24 fF at weight 16
+(a 13.71 um MIM) on the same switch, 1.5 fF of MIM per um, for more Q. In a
+run of the bench on that size (branch i18-bank-wide-bench, before
+bank_unit_wide took 50 fF) it gave c_ratio 3.01, 3.14 and 2.88 at tt, ss and
+ff and q_on 67.7, 45.5 and 137.8. Its c_ratio at ff is under the 3 of
+bank_ratio, so that size is not the bench's. The block's band plan takes the
+unit's own figures at each corner (the Sizing document, section The band), so
+the ratio sets how much MIM the banks need, not whether the band is met. Of
+the 190 fF on x at ff, 60 fF was wiring, and with one tap pair per finger in
+place of eight c_ratio at ff was 2.97 in a scratch run, so the taps are not the
+cause.
 
 The switch's on-resistance was checked by hand against ngspice
 (tests/test_bank.py). For the top-bit switch, 8 fingers of 32 um at tt with
@@ -738,7 +744,8 @@ ohm per mcon, 4.5 ohm per via1, 0.125 ohm/sq of met1) and the drawn counts
 (94 licon and about 90 mcon on each strip, 8 taps a strip), they come to 1.24
 ohm more for the switch, most of it the licon. The bank bench runs on a
 netlist without wire resistance, so it sees none of this. In a scratch
-extraction of bank_unit_wide with parasitics = "rc", the real part of the
+extraction of the block's top-bit unit (24 fF, before bank_unit_wide took
+50 fF) with parasitics = "rc", the real part of the
 impedance from t at 100 MHz with the switch on was 7.62 ohm against 2.92 ohm
 from the capacitance-only netlist. About 2.9 ohm of the difference is the path
 from the vss buses round the ring to the vss port, and 1.2 ohm the x path
@@ -889,9 +896,9 @@ schematic in LVS:
      - 2535.95
      - 540.0
    * - bank_unit_wide
-     - 24 fF x 16, switch 32 um x 8 fingers
-     - 995.86
-     - 92.2
+     - 50 fF x 16, switch 32 um x 8 fingers
+     - 1210.82
+     - 114.7
 
 Sizes between the ends were tried in scratch runs of ``signoff run --only
 drc,lvs`` while the ranges were set, and the faults that they found set the

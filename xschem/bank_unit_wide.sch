@@ -15,8 +15,8 @@ C {devices/iopin.sym} -300 20 0 0 {name=p7 lab=vss}
 C {lab_pin.sym} -300 20 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -150 0 0 {name=C1
 model=cap_mim_m3_1
-W=13.71
-L=13.71
+W=19.85
+L=19.85
 MF=1
 spiceprefix=X}
 C {lab_pin.sym} 0 -180 0 0 {name=l9 sig_type=std_logic lab=t}

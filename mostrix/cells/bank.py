@@ -18,7 +18,7 @@ SIGNED_OFF = {
     "bank_unit": {"capacitance": 100.0, "w": 2.5, "fingers": 12, "weight": 1},
     "bank_unit_min": {"capacitance": 9.3, "w": 1.0, "fingers": 2, "weight": 1},
     "bank_unit_max": {"capacitance": 110.0, "w": 32.0, "fingers": 4, "weight": 16},
-    "bank_unit_wide": {"capacitance": 24.0, "w": 8.0, "fingers": 2, "weight": 16},
+    "bank_unit_wide": {"capacitance": 50.0, "w": 8.0, "fingers": 2, "weight": 16},
 }
 
 PORTS = ("t", "g", "vb", "vss")

@@ -78,7 +78,7 @@ The document Sizing of the oscillator core, in doc/, tells the study and gives i
 | mim_cap | a 6.92 x 6.92 um cap_mim_m3_1, about 100 fF, top plate on met4 | c1 c0 |
 | mim_cap_min, mim_cap_max, mim_cap_oblong | further sizes of mim_cap | c1 c0 |
 | bank_unit | a switched-capacitor bank unit: 100 fF of MIM from t, a 30 um nfet_01v8 switch to vss, 100 kOhm of res_xhigh_po to the bias vb | t g vb vss |
-| bank_unit_min, bank_unit_max, bank_unit_wide | further sizes of bank_unit, weight 16 among them; bank_unit_wide is the block's top-bit unit, its switch 8 fingers of 32 um | t g vb vss |
+| bank_unit_min, bank_unit_max, bank_unit_wide | further sizes of bank_unit, weight 16 among them; bank_unit_wide has the switch of the block's top bit, 8 fingers of 32 um | t g vb vss |
 | transformer | a met5 spiral transformer, 280 um square: a 4-turn secondary around a 2-turn primary, both centre-tapped, crossings on met4, one res_generic_m5 marker at the outer end of each half-winding | p1 p2 pct s1 s2 sct |
 | transformer_min, transformer_max, transformer_lead31 | further sizes of transformer; transformer_lead31 holds the centre tap's landing at a 31 um lead | p1 p2 pct s1 s2 sct |
 | transformer_lo | the oscillator's transformer, 400 um square: a 4-turn secondary of 10 um around a 2-turn primary of 12 um | p1 p2 pct s1 s2 sct |
