@@ -749,7 +749,13 @@ extraction of the block's top-bit unit (24 fF, before bank_unit_wide took
 impedance from t at 100 MHz with the switch on was 7.62 ohm against 2.92 ohm
 from the capacitance-only netlist. About 2.9 ohm of the difference is the path
 from the vss buses round the ring to the vss port, and 1.2 ohm the x path
-through the tongue's via2. With 7.62 ohm, q_on at tt would be about 26.
+through the tongue's via2. With 7.62 ohm, q_on at tt would be about 26. The
+whole hand figure, 3.94 ohm, is 34% over ngspice's, past the 20% that the check
+asks, so test_wide_switch_on_resistance_with_its_layout stays in
+tests/test_bank.py as a listed miss and the pending list carries it. The
+block's bank Q on the layout is then lower than the schematic and the
+extraction give, by the contact, strip and return path resistance that no
+netlist here carries.
 
 Pair offset
 -----------

@@ -186,7 +186,8 @@ def switch_op(kit, tmp_path, finger, count):
     return values
 
 
-def test_wide_switch_on_resistance_by_hand(kit, tmp_path):
+def wide_switch(kit, tmp_path):
+    """On-resistance (ohm) of bank_unit_wide's switch: ngspice, the model's part by hand, and the layout's part by hand."""
     sizes = bank.SIGNED_OFF["bank_unit_wide"]
     finger, count = bank.switch_fingers(sizes["w"], sizes["fingers"], sizes["weight"])
     assert (finger, count) == (32.0, 8)
@@ -196,7 +197,6 @@ def test_wide_switch_on_resistance_by_hand(kit, tmp_path):
     model = kit.mos_bin(kit.devices["nfet"], "tt", finger, bank.SWITCH_L)
     series = model["rdsw"] / (1 + model["prwg"] * 1.8) / finger ** model["wr"]
     by_hand = (1 / gds + series) / count
-    assert by_hand == pytest.approx(simulated, rel=0.2)
 
     # what only the layout has: licon, mcon, strips and via1 taps, counted on the drawn row
     path, _ = build_cell(kit, "bank_unit_wide", tmp_path / "gds", tmp_path / "runs")
@@ -214,5 +214,19 @@ def test_wide_switch_on_resistance_by_hand(kit, tmp_path):
     # inner strips carry two fingers, the two end sources one
     drains, sources = count // 2, count // 2 + 1
     layout_only = strip * (drains / (count / 2) ** 2 + ((sources - 2) + 2 / 4) / (count / 2) ** 2)
-    assert 0.5 < layout_only < 2.0
     print(f"switch {simulated:.3f} ohm in ngspice, {by_hand:.3f} ohm by hand, strips and contacts {layout_only:.3f} ohm")
+    return simulated, by_hand, layout_only
+
+
+def test_wide_switch_on_resistance_by_hand(kit, tmp_path):
+    simulated, by_hand, layout_only = wide_switch(kit, tmp_path)
+    assert by_hand == pytest.approx(simulated, rel=0.2)
+    assert 0.5 < layout_only < 2.0
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "the switch's on-resistance by hand with its contacts and strips, 3.94 ohm, is 34% over ngspice's 2.94 ohm, "
+    "because neither the schematic nor the capacitance-only extraction carries contact or wire resistance"))
+def test_wide_switch_on_resistance_with_its_layout(kit, tmp_path):
+    simulated, by_hand, layout_only = wide_switch(kit, tmp_path)
+    assert by_hand + layout_only == pytest.approx(simulated, rel=0.2)
