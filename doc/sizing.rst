@@ -13,6 +13,8 @@ third harmonic on both windings. Every size comes from the study in
 mostrix/lo/study.py, which writes mostrix/lo/sizes.spice. ``make study`` runs
 the whole study, and ``make study-buffer`` sizes the buffer on the committed
 core and plans the band again with the buffer's load (28 minutes on 8 cores).
+``make study-band`` plans the band and tunes the buffer again on the committed
+choices, where a primitive under them has changed (8 minutes).
 The lo_core schematic includes the sizes file, and the layout will read it.
 
 Everything below is simulated on the schematic with the kit's devices and the
@@ -33,7 +35,7 @@ two resonances w1 and w2 are the roots of
 
    (1 - k^2) w^4 - (wp^2 + ws^2) w^2 + wp^2 ws^2 = 0,   wp = 1 / sqrt(Lp Cp), ws = 1 / sqrt(Ls Cs)
 
-For w2 = 3 w1 at k = 0.466 (transformer_lo's estimate) the primary's own
+For w2 = 3 w1 at k = 0.466 (transformer_lo's estimate at 1.9 GHz with its leads on two sides; 0.460 now) the primary's own
 frequency must sit at 2.61 w1 and the secondary's at 1.019 w1, and a change of
 0.01 in k moves w2 / w1 by 0.76% (mostrix.lo.tank.tank_ratios and
 ratio_sensitivity, held against hand figures in tests/test_tank.py). The drain
@@ -157,10 +159,15 @@ stretch row, which leaves about 110000 um2 for the buffer's transformer and the
 core.
 
 F is signed off as transformer_lo in prim_sky130, clean in DRC and LVS, with
-its model figures in the Transformer document (section Figures of the signed-off cell). Its secondary carries 521 fF to
+its model figures in the Transformer document (section Figures of the signed-off cell). The candidates above were run
+with its leads on two sides. The committed cell brings them out on one side
+for lo_core (the Transformer document, section Leads on one side), which
+takes Lp from 2.586 to 2.538 nH and km from 0.461 to 0.455, and the band was
+planned again on it (the section The band). Its secondary carries 518 fF to
 substrate, which the tank model spreads as a sixth at each terminal and two
-thirds at the centre tap. km moves from 0.461 at DC to 0.466 at 1.9 GHz and
-0.478 at 5.7 GHz in the filament solution, and the model follows it.
+thirds at the centre tap, and each tap's own metal sits at its centre tap.
+km moves from 0.455 at DC to 0.460 at 1.9 GHz and 0.473 at 5.7 GHz in the
+filament solution, and the model follows it.
 
 The band
 --------
@@ -201,8 +208,12 @@ transients at the binding corners move the planned edges by what they found.
 The buffer's input load (its coupling cap in series with its gate, about 35 fF
 on each drain) is fixed capacitance on the primary, so the band was planned
 and calibrated again once the buffer was sized (the section Buffer below).
+When transformer_lo was redrawn with its leads on one side (Lp 2.586 to 2.538
+nH, km 0.461 to 0.455) and the bank switches took wide fingers, ``make
+study-band`` planned and calibrated the band again on the committed choices
+and tuned the buffer again.
 
-.. list-table:: Band calibration with the buffer's load, from ``make study-buffer`` (tran bench at the binding corners)
+.. list-table:: Band calibration, from ``make study-band`` (tran bench at the binding corners)
    :header-rows: 1
 
    * - round
@@ -210,13 +221,13 @@ and calibrated again once the buffer was sized (the section Buffer below).
      - found f_high at ss, f_low at ff (GHz)
    * - 0
      - 2.040, 1.764
-     - 2.089, 1.772
+     - 2.091, 1.775
    * - 1
-     - 1.992, 1.756
+     - 1.990, 1.754
      - 2.036, 1.764
    * - 2
-     - 1.996, 1.756
-     - 2.040, 1.765
+     - 1.994, 1.754
+     - 2.040, 1.763
 
 .. list-table:: Bank and padding of the committed sizes (fF, from mostrix/lo/sizes.spice)
    :header-rows: 1
@@ -226,13 +237,13 @@ and calibrated again once the buffer was sized (the section Buffer below).
      - units (weights 1 to 16)
      - padding per terminal
    * - primary
-     - 19.36
-     - 19.4 to 310
-     - 294.1
+     - 19.51
+     - 19.5 to 312
+     - 302.1
    * - secondary
-     - 23.88
-     - 23.9 to 382
-     - 341.7
+     - 23.94
+     - 23.9 to 383
+     - 339.7
 
 .. list-table:: The tank at the edge codes, from the nodal model as tests/test_lo_band.py builds it
    :header-rows: 1
@@ -244,44 +255,44 @@ and calibrated again once the buffer was sized (the section Buffer below).
      - Rp3 (ohm)
      - Rp3 / Rp1
    * - tt, 31
-     - 1.6710
-     - 2.999
-     - 73.7
-     - 353.6
-     - 4.80
+     - 1.6684
+     - 3.001
+     - 71.0
+     - 338.4
+     - 4.77
    * - tt, 0
-     - 2.0623
-     - 3.008
-     - 105.2
-     - 483.6
-     - 4.60
+     - 2.0596
+     - 3.009
+     - 101.2
+     - 462.8
+     - 4.57
    * - ss, 31
-     - 1.5914
-     - 2.968
-     - 61.8
-     - 277.7
-     - 4.49
-   * - ss, 0
-     - 1.9954
+     - 1.5892
      - 2.969
-     - 90.0
-     - 398.6
-     - 4.43
-   * - ff, 31
-     - 1.7566
-     - 3.037
-     - 93.6
-     - 461.9
-     - 4.94
-   * - ff, 0
-     - 2.1320
-     - 3.055
-     - 129.6
-     - 578.3
+     - 59.8
+     - 267.0
      - 4.46
+   * - ss, 0
+     - 1.9933
+     - 2.967
+     - 86.8
+     - 381.8
+     - 4.40
+   * - ff, 31
+     - 1.7536
+     - 3.041
+     - 90.3
+     - 444.9
+     - 4.93
+   * - ff, 0
+     - 2.1287
+     - 3.057
+     - 124.3
+     - 553.0
+     - 4.45
 
-Over all 32 codes f2 / f stays between 2.999 and 3.008 at tt, 2.968 and 2.969 at ss and
-3.037 and 3.055 at ff, inside the 3% that tests/test_lo_band.py holds at every code
+Over all 32 codes f2 / f stays between 3.001 and 3.009 at tt, 2.967 and 2.969 at ss and
+3.041 and 3.057 at ff, inside the 3% that tests/test_lo_band.py holds at every code
 and corner. The frequency falls with every code step at every corner, and Rp3
 stays above Rp1 at every code.
 

@@ -9,6 +9,20 @@ class LayoutError(ValueError):
     pass
 
 
+def accepted_draws(count, draw, check):
+    """count sizes from draw() that check(size) accepts, and the number of draws it refused."""
+    sizes, refused = [], 0
+    while len(sizes) < count:
+        size = draw()
+        try:
+            check(size)
+        except LayoutError:
+            refused += 1
+            continue
+        sizes.append(size)
+    return sizes, refused
+
+
 class Canvas:
     def __init__(self, kit, layout, cell):
         self.kit = kit

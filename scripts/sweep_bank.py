@@ -1,15 +1,14 @@
 """Signs off bank unit sizes drawn at random over the generator's range, in a scratch configuration."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
+import sweep  # noqa: E402
 from mostrix.cells import bank, mim_cap  # noqa: E402
 from mostrix.kits import get_kit  # noqa: E402
 
@@ -33,23 +32,6 @@ def schematic(kit, name, size):
     ])
 
 
-def configuration(out, names, drawn):
-    relative = out.relative_to(ROOT)
-    lines = [
-        f"# written by scripts/sweep_bank.py, {drawn}",
-        'include = "signoff/prim_sky130.limits.toml"',
-        'name = "bank_sweep"',
-        "",
-        "[library]",
-        "cells = [" + ", ".join(f'"{name}"' for name in names) + "]",
-        f'layout = "{relative}/gds/{{cell}}.gds"',
-        f'schematic = "{relative}/netlist/{{cell}}.spice"',
-    ]
-    for name in names:
-        lines += ["", "[[cell]]", f'name = "{name}"', f'ports = "{PORTS}"']
-    return "\n".join(lines) + "\n"
-
-
 def describe(size):
     finger, count = bank.switch_fingers(size["w"], size["fingers"], size["weight"])
     return (f"{size['capacitance']:g} fF x {size['weight']}, w {size['w']:g} x {size['fingers']}, "
@@ -65,33 +47,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     kit = get_kit("sky130")
-    out = (ROOT / args.out).resolve()
-    if ROOT / "build" not in out.parents:
-        parser.error(f"--out must lie under {ROOT / 'build'}")
+    out = sweep.out_folder(parser, args.out)
 
     drawn, refused = bank.random_sizes(kit, args.count, args.seed)
     sizes = {f"sweep_{index:03d}": size for index, size in enumerate(drawn)}
     summary = f"seed {args.seed}: {args.count} sizes drawn, {refused} draws refused by check_unit()"
     print(summary)
 
-    # layouts, netlists and the configuration
-    for folder in ("gds", "netlist"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
-        for stale in (out / folder).iterdir():
-            stale.unlink()
-    for name, size in sizes.items():
-        print(f"{name}: {describe(size)}")
-        layout = db.Layout()
-        layout.dbu = 0.001
+    def draw(layout, name, size):
         bank.build(kit, layout, out / "magic" / name, name=name, **size)
-        layout.write(str(out / "gds" / f"{name}.gds"))
-        (out / "netlist" / f"{name}.spice").write_text(schematic(kit, name, size))
-    config = out / "sweep.toml"
-    config.write_text(configuration(out, list(sizes), summary))
 
-    command = [args.signoff, "run", str(config.relative_to(ROOT)), "--only", "drc,lvs"]
-    print(" ".join(command), flush=True)
-    return subprocess.run(command, cwd=ROOT).returncode
+    return sweep.sign_off(out, sizes, summary, draw, lambda name, size: schematic(kit, name, size), describe,
+                          "bank_sweep", PORTS, "scripts/sweep_bank.py", args.signoff)
 
 
 if __name__ == "__main__":

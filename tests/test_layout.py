@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from mostrix.kits import get_kit
-from mostrix.layout import Canvas, LayoutError, take_pins
+from mostrix.layout import Canvas, LayoutError, accepted_draws, take_pins
 
 
 @pytest.fixture(scope="module")
@@ -34,3 +34,17 @@ def test_take_pins_refuses_a_label_off_its_pin(kit):
     cell.shapes(canvas.index("met1_label")).insert(db.DText("a", db.DTrans(5.0, 5.0)))
     with pytest.raises(LayoutError, match="label a of cell is on no met1 pin shape"):
         take_pins(kit, cell)
+
+
+def test_accepted_draws_count_the_refusals():
+    draws = iter([1, 5, 2, 7, 3])
+
+    def check(size):
+        if size > 4:
+            raise LayoutError(f"{size} is past 4")
+
+    assert accepted_draws(3, lambda: next(draws), check) == ([1, 2, 3], 2)
+
+    # any other error is not a refusal
+    with pytest.raises(ZeroDivisionError):
+        accepted_draws(1, lambda: 0, lambda size: 1 / size)

@@ -11,7 +11,7 @@ import random
 
 from mostrix import magic
 from mostrix.cells import guard_ring, mim_cap, poly_resistor, rows
-from mostrix.layout import Canvas, LayoutError, read_cell, take_pins
+from mostrix.layout import Canvas, LayoutError, accepted_draws, read_cell, take_pins
 
 # the fixed list of sizes in prim_sky130, with the ends of every range
 SIGNED_OFF = {
@@ -101,21 +101,15 @@ def random_sizes(kit, count, seed):
     high = mim_cap.capacitance(model, limits["w_max"], limits["l_max"])
     grid = kit.mos_grid
 
-    sizes, refused = [], 0
-    while len(sizes) < count:
-        size = {
+    def draw():
+        return {
             "capacitance": round(generator.randint(1, math.floor(10 * high)) / 10, 1),
             "w": round(generator.randint(round(W_MIN / grid), round(W_MAX / grid)) * grid, 6),
             "fingers": 2 * generator.randint(1, FINGERS_MAX // 2),
             "weight": generator.randint(1, WEIGHT_MAX),
         }
-        try:
-            check_unit(kit, **size)
-        except LayoutError:
-            refused += 1
-            continue
-        sizes.append(size)
-    return sizes, refused
+
+    return accepted_draws(count, draw, lambda size: check_unit(kit, **size))
 
 
 def _rows(kit, layout, name, w, counts, run_dir):

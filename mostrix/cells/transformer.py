@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from mostrix.layout import Canvas, LayoutError
+from mostrix.layout import Canvas, LayoutError, accepted_draws
 
 # the fixed list of sizes in prim_sky130
 SIGNED_OFF = {
@@ -261,9 +261,8 @@ def random_sizes(kit, count, seed):
             "spacing": steps(kit.rules["met5_space"], DRAW_SPACING_MAX, 2 * kit.grid),
         }
 
-    sizes, refused = [], 0
-    while len(sizes) < count:
-        size = {
+    def draw():
+        return {
             "outer": steps(OUTER_MIN, OUTER_MAX, 2 * kit.grid),
             "gap": steps(0.0, DRAW_GAP_MAX, kit.grid),
             "lead": steps(0.0, DRAW_LEAD_MAX, kit.grid),
@@ -271,13 +270,8 @@ def random_sizes(kit, count, seed):
             "secondary": winding(),
             "leads": generator.choice(LEADS),
         }
-        try:
-            check(kit, **size)
-        except LayoutError:
-            refused += 1
-            continue
-        sizes.append(size)
-    return sizes, refused
+
+    return accepted_draws(count, draw, lambda size: check(kit, **size))
 
 
 class _Path:

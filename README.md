@@ -43,6 +43,7 @@ The oscillator core and its buffer are sized in code by a study that writes ever
 
     make study          # the whole study: candidates, tail, band, then the buffer; rewrites the sizes file
     make study-buffer   # 28 minutes on 8 cores: the buffer on the committed core, then the band again with its load
+    make study-band     # 8 minutes on 8 cores: the band and the buffer's tuning again on the committed choices
     make study-report   # the runs behind the sizing document's tables for the committed sizes
 
 The document Sizing of the oscillator core, in doc/, tells the study and gives its figures.
@@ -81,6 +82,6 @@ The document Sizing of the oscillator core, in doc/, tells the study and gives i
 | bank_unit_min, bank_unit_max, bank_unit_wide | further sizes of bank_unit, weight 16 among them; bank_unit_wide has the switch of the block's top bit, 8 fingers of 32 um | t g vb vss |
 | transformer | a met5 spiral transformer, 280 um square: a 4-turn secondary around a 2-turn primary, both centre-tapped, crossings on met4, one res_generic_m5 marker at the outer end of each half-winding | p1 p2 pct s1 s2 sct |
 | transformer_min, transformer_max, transformer_lead31 | further sizes of transformer; transformer_lead31 holds the centre tap's landing at a 31 um lead | p1 p2 pct s1 s2 sct |
-| transformer_lo | the oscillator's transformer, 400 um square: a 4-turn secondary of 10 um around a 2-turn primary of 12 um | p1 p2 pct s1 s2 sct |
-| transformer_buf | the buffer's transformer, 250 um square: a 3-turn secondary of 8 um around a 4-turn primary of 6 um | p1 p2 pct s1 s2 sct |
+| transformer_lo | the oscillator's transformer, 400 um square: a 4-turn secondary of 10 um around a 2-turn primary of 12 um, leads on one side (p1 s1 s2 p2 on the bottom edge) | p1 p2 pct s1 s2 sct |
+| transformer_buf | the buffer's transformer, 250 um square: a 3-turn secondary of 8 um around a 4-turn primary of 6 um, leads on one side | p1 p2 pct s1 s2 sct |
 | lo_core | the oscillator core and its buffer, schematic only so far: cross-coupled pair, tail, replica bias, two binary banks a side, padding, and the buffer pair with its coupling caps, gate bias, tail mirror and tuning caps; both transformers are lumped models in the benches | p1 p2 s1 s2 sct vcore vbuf vss ibias band0 to band4 bd1 bd2 outp outn |
