@@ -34,8 +34,8 @@ review of the buffer and layout plan once the core was sized.
        resistor.
      - Built on the schematic. The tail_resistor_halved fault of lo_sky130,
        planted in every sign-off run, lifts the block with its buffer to
-       13.34 mW at tt and 14.58 mW at ff, caught by 1.34 and 2.58 mW, and
-       to 11.57 mW at ss, 0.43 mW short (make study-report). The plan no
+       13.42 mW at tt and 14.79 mW at ff, caught by 1.42 and 2.79 mW, and
+       to 11.56 mW at ss, 0.44 mW short (make study-report). The plan no
        longer asks for a catch at every corner, because that would add
        power to the block for the fault's sake (the buffer and layout
        review below). The sizing document's Faults section gives the margin
@@ -52,8 +52,8 @@ review of the buffer and layout plan once the core was sized.
        within 3% of 3 at every code.
      - Built on the schematic. tests/test_lo_band.py holds f2/f1 within 3%
        of 3 at all 32 codes and every corner of the committed sizes in the
-       tank model (2.968 to 3.055), and signoff run signoff/lo_sky130.toml
-       meets h3h1 at both edge codes at every corner (least 49.9% at ff with
+       tank model (2.967 to 3.057), and signoff run signoff/lo_sky130.toml
+       meets h3h1 at both edge codes at every corner (least 52.7% at ff with
        every unit off). The layout's wiring is not in these figures yet.
    * - 3
      - A single marker on a centre-tapped winding shorts two terminals.
@@ -130,7 +130,7 @@ review of the buffer and layout plan once the core was sized.
        biased near 1.05 V from the 1.8 V domain.
      - Built on the schematic. The buffer takes the drains through 200 fF
        MIMs and its gates sit at 7/12 of vbuf (0.998 V at ss). Its tail
-       mirror's output is 0.108 V above its vdsat at ss (make study-report,
+       mirror's output is 0.109 V above its vdsat at ss (make study-report,
        in the sizing document's Bias section), and
        test_tail_mirror_is_in_saturation_at_ss holds at least 50 mV on the
        committed sizes. The tran bench at ss meets hrr (23.9 dB).
@@ -183,8 +183,8 @@ review of the buffer and layout plan once the core was sized.
        and lo_core's gate ports, which keeps the loading on both sides.
      - The loop bench injects at the bench wires, at both gate wires, and
        runs at every corner and both edge codes in every sign-off run. Its
-       peak lies 0.47 to 1.98% above the transient frequency, 1.98% at ss
-       with every unit off (listed, because it is so near the 2%). The check
+       peak lies 0.35 to 1.86% above the transient frequency, 1.86% at ss
+       with every unit off (listed, because it is near the 2%). The check
        in make characterise is not built.
    * - 11
      - The tank Q was well below the planning probe's 8.
@@ -219,7 +219,7 @@ review of the buffer and layout plan once the core was sized.
        1.04 V over the corners with vb at 0.55 vdd). measure.py computes
        vmax_v that way from the tran bench, over the pair and all 40 bank
        switches, and over the buffer pair as well. Row stress is missed at ff
-       with every unit off: 2.30 V on the core pair, against the
+       with every unit off: 2.26 V on the core pair, against the
        specification's 1.98 V (a missed stretch row on the pending list). The
        buffer pair reaches 1.71 V at most.
    * - 13
@@ -243,11 +243,11 @@ review of the buffer and layout plan once the core was sized.
      - Power is budgeted at ff in oscillation with 10% to spare, and VB comes
        from a replica branch so that the DC current follows ibias.
      - The sizing study held the core under 8.4 mW at ff in oscillation and
-       then sized the buffer into the rest. The block draws 10.28 mW at ff in
+       then sized the buffer into the rest. The block draws 10.39 mW at ff in
        oscillation on the schematic (signoff run), under the 10.8 mW budget,
-       and the replica holds the DC core current within 5.82 to 6.23 mA over
+       and the replica holds the DC core current within 5.73 to 6.07 mA over
        the corners (make study-report). The halved tail is caught at tt and
-       ff by 1.34 and 2.58 mW and misses 12 mW at ss by 0.43 mW (row 1).
+       ff by 1.42 and 2.79 mW and misses 12 mW at ss by 0.44 mW (row 1).
    * - 15
      - The tuning room of a large secondary was not checked at the top band
        edge.

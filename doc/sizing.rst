@@ -61,7 +61,7 @@ the same core (32 fingers of 5 um, the replica branch below and a tail of four
 bench at ss with every unit on starts and meets h3h1 and startup with the most
 margin, while the core stays near its power budget at ff.
 
-.. list-table:: Candidates, from ``make study`` on the core before the buffer was built (L, km and Q at 1.9 GHz from the model; loop gain from the loop bench; transients from the tran bench)
+.. list-table:: Candidates, from ``make study`` on the core before the buffer was built, leads on two sides (L, km and Q at 1.9 GHz from the model; loop gain from the loop bench; transients from the tran bench)
    :header-rows: 1
 
    * - name
@@ -311,7 +311,7 @@ sheet resistance together. The second part drains on vcore rather than on
 vbuf because the short devices' current moves with their drain voltage, so a
 replica at a drain voltage other than the pair's does not hold the pair's
 current over the corners. The DC core current of the committed sizes stays
-within 5.82 to 6.23 mA over the corners and codes (table below). A 50 kOhm
+within 5.73 to 6.07 mA over the corners and codes (table below). A 50 kOhm
 res_xhigh_po and 2 pF of MIM filter VB onto the secondary's centre tap.
 
 The tail is the one thing that sets the power. The study sweeps its segment
@@ -358,41 +358,41 @@ mW of the 10.8 mW budget, and at least 0.3 V across the tail at every corner.
      - replica current
      - DC power of the block
    * - tt, every unit on
-     - 5.96 mA
-     - 0.457 V
-     - 1.346 V
-     - 48.8 uA
-     - 7.26 mW
+     - 5.87 mA
+     - 0.450 V
+     - 1.336 V
+     - 47.6 uA
+     - 7.21 mW
    * - tt, every unit off
-     - 5.82 mA
-     - 0.457 V
-     - 1.346 V
-     - 48.8 uA
-     - 7.13 mW
+     - 5.72 mA
+     - 0.450 V
+     - 1.336 V
+     - 47.6 uA
+     - 7.08 mW
    * - ss, every unit on
-     - 6.04 mA
-     - 0.543 V
-     - 1.471 V
-     - 47.9 uA
-     - 6.95 mW
+     - 5.99 mA
+     - 0.538 V
+     - 1.464 V
+     - 47.3 uA
+     - 6.91 mW
    * - ss, every unit off
-     - 5.92 mA
-     - 0.543 V
-     - 1.471 V
-     - 47.9 uA
-     - 6.85 mW
+     - 5.87 mA
+     - 0.538 V
+     - 1.464 V
+     - 47.3 uA
+     - 6.81 mW
    * - ff, every unit on
-     - 6.23 mA
-     - 0.399 V
-     - 1.237 V
-     - 49.2 uA
-     - 7.88 mW
+     - 6.07 mA
+     - 0.388 V
+     - 1.222 V
+     - 46.9 uA
+     - 7.80 mW
    * - ff, every unit off
-     - 6.05 mA
-     - 0.399 V
-     - 1.237 V
-     - 49.0 uA
-     - 7.71 mW
+     - 5.89 mA
+     - 0.388 V
+     - 1.222 V
+     - 46.8 uA
+     - 7.63 mW
 
 Results on the schematic
 ------------------------
@@ -411,90 +411,96 @@ Results on the schematic
      - loop phase at f, at 3 f
      - loop gain at f
    * - tt, every unit on
-     - 1.6756
-     - 66.5%
-     - 26.1 dB
-     - 163 mV
-     - 8.80 mW
-     - 7.62 ns
+     - 1.6750
+     - 66.3%
+     - 26.0 dB
+     - 160 mV
+     - 8.79 mW
+     - 7.91 ns
      - 1.81 V
-     - -6.6, -185.1 deg
-     - 3.81
+     - -6.6, -184.4 deg
+     - 3.68
    * - tt, every unit off
-     - 2.1295
-     - 57.1%
-     - 26.2 dB
+     - 2.1297
+     - 58.2%
+     - 26.0 dB
      - 217 mV
-     - 8.43 mW
-     - 4.69 ns
-     - 1.70 V
-     - -7.9, -187.4 deg
-     - 6.74
+     - 8.49 mW
+     - 4.89 ns
+     - 1.67 V
+     - -8.0, -187.2 deg
+     - 6.51
    * - ss, every unit on
-     - 1.5781
-     - 57.5%
+     - 1.5770
+     - 57.0%
      - 23.9 dB
-     - 79 mV
-     - 7.43 mW
-     - 9.91 ns
+     - 75 mV
+     - 7.40 mW
+     - 10.31 ns
      - 1.72 V
-     - -8.0, -187.6 deg
-     - 2.27
+     - -8.1, -187.2 deg
+     - 2.21
    * - ss, every unit off
-     - 2.0400
-     - 58.3%
-     - 24.7 dB
-     - 161 mV
-     - 7.35 mW
-     - 5.33 ns
+     - 2.0402
+     - 58.9%
+     - 24.6 dB
+     - 157 mV
+     - 7.36 mW
+     - 5.47 ns
      - 1.54 V
-     - -9.0, -192.6 deg
-     - 4.07
+     - -8.9, -192.5 deg
+     - 3.96
    * - ff, every unit on
-     - 1.7646
-     - 59.0%
-     - 28.9 dB
-     - 239 mV
-     - 10.28 mW
-     - 6.45 ns
+     - 1.7634
+     - 59.6%
+     - 28.7 dB
+     - 242 mV
+     - 10.39 mW
+     - 6.71 ns
      - 1.90 V
-     - -6.5, -180.4 deg
-     - 7.24
+     - -6.6, -179.7 deg
+     - 7.09
    * - ff, every unit off
-     - 2.2062
-     - 49.9%
-     - 28.5 dB
-     - 280 mV
-     - 9.47 mW
-     - 4.28 ns
-     - 2.30 V
-     - -8.1, -181.9 deg
-     - 12.7
+     - 2.2058
+     - 52.7%
+     - 28.4 dB
+     - 298 mV
+     - 9.62 mW
+     - 4.46 ns
+     - 2.26 V
+     - -7.6, -181.5 deg
+     - 12.3
 
 The power row is the whole block: the core, the buffer, their bias and the
 reference current. The margins to the specification on the schematic are
-these. f_high at ss is 2.0400 GHz, 2.00% above 2.00 GHz, and f_low at ff is
-1.7646 GHz, 1.97% below 1.80 GHz, 0.03 points short of the 2% aim because
-the calibration's last round found 1.7646 GHz against its 1.764 GHz target.
-h3h1 is at least 49.9% (25% limit), hrr at least 23.9 dB (14 dB, and the 20
-dB goal is met at every corner and code), the power at most 10.28 mW at ff
-(12 mW limit, under the 10.8 mW budget, over the 9 mW goal) and startup at
-most 9.91 ns (50 ns). The loop phase at f lies between -9.0 and -6.5 degrees,
-and at 3 f between -192.6 and -180.4 degrees, so the fundamental has positive
-feedback and the third-harmonic mode negative. The loop gain peaks above the
-transient frequency at every corner and code: by 0.47% (every unit on) and
-1.33% (every unit off) at tt, 1.50% and 1.98% at ss and 0.66% and 1.76% at ff
-(peaks 1.683, 2.158, 1.602, 2.080, 1.776 and 2.245 GHz). The large swing pulls
-the oscillation below the small-signal peak, and at ss with every unit off the
-pull is 1.98%, just inside the 2% that the design review of the plan asks of
-a check in make characterise (its finding on the open-loop bench). That check
+these. f_high at ss is 2.0402 GHz, 2.01% above 2.00 GHz, and f_low at ff is
+1.7634 GHz, 2.03% below 1.80 GHz, both past the 2% aim. h3h1 is at least
+52.7% (25% limit), hrr at least 23.9 dB (14 dB, and the 20 dB goal is met at
+every corner and code), the power at most 10.39 mW at ff (12 mW limit, under
+the 10.8 mW budget, over the 9 mW goal) and startup at most 10.31 ns (50 ns).
+The loop phase at f lies between -8.9 and -6.6 degrees, and at 3 f between
+-192.5 and -179.7 degrees, so the fundamental has positive feedback and the
+third-harmonic mode negative. The loop gain peaks above the transient
+frequency at every corner and code: by 0.35% (every unit on) and 1.18% (every
+unit off) at tt, 1.44% and 1.86% at ss and 0.57% and 1.59% at ff (peaks 1.681,
+2.155, 1.600, 2.078, 1.773 and 2.241 GHz). The large swing pulls the
+oscillation below the small-signal peak, and at ss with every unit off the
+pull is 1.86%, inside the 2% that the design review of the plan asks of a
+check in make characterise (its finding on the open-loop bench). That check
 is not built.
 
+Against the figures before transformer_lo's leads moved to one side and the
+bank switches took wide fingers (the same run on the previous sizes), f_low
+at ff moved from 1.7646 to 1.7634 GHz, h3h1 at least from 49.9% to 52.7%, the
+power at ff from 10.28 to 10.39 mW, start-up at ss from 9.91 to 10.31 ns, and
+hrr stayed at 23.9 dB at least. The lower Lp and km and the tap's capacitance
+now at pct took 8 fF more padding a primary terminal.
+
 vmax, the stretch row stress, is missed at ff with every unit off: the core
-pair reaches 2.30 V against 1.98 V. At the other corners and codes vmax stays
+pair reaches 2.26 V against 1.98 V. At the other corners and codes vmax stays
 at or under 1.90 V, and the buffer pair's own largest voltage is 1.71 V
 (drain to source at ff with every unit on). The swing at ff follows its
-loop gain of 12.7, which is what a core sized to start at ss (loop gain 2.27)
+loop gain of 12.3, which is what a core sized to start at ss (loop gain 2.21)
 has at ff, and the core has no amplitude control. Two levers of the study
 were read for it, from the runs of ``make study`` at ff with every unit off
 before the buffer was built: a longer tail lowers vmax from 2.43 V (4.0 um)
@@ -522,29 +528,29 @@ the binding corners again.
      - h3h1 at ss (low, high code)
      - h3h1 at ff (low, high code)
      - hrr, least of these
-   * - 0.431 (-0.03)
-     - 1.771 GHz
+   * - 0.425 (-0.03)
+     - 1.770 GHz
      - 2.049 GHz
-     - 59.5%, 61.4%
-     - 63.7%, 54.4%
-     - 24.0 dB
-   * - 0.461 (the model's)
-     - 1.765 GHz
-     - 2.040 GHz
-     - 57.5%, 58.3%
-     - 59.0%, 49.9%
+     - 58.9%, 61.9%
+     - 64.6%, 57.1%
      - 23.9 dB
-   * - 0.491 (+0.03)
-     - 1.758 GHz
+   * - 0.455 (the model's)
+     - 1.763 GHz
+     - 2.040 GHz
+     - 57.1%, 58.9%
+     - 59.6%, 52.7%
+     - 23.9 dB
+   * - 0.485 (+0.03)
+     - 1.757 GHz
      - 2.031 GHz
-     - 53.9%, 54.2%
-     - 53.0%, 44.5%
+     - 53.7%, 54.8%
+     - 53.4%, 47.3%
      - 23.8 dB
 
 Both band edges, h3h1 and hrr hold with km 0.03 off either way. With km raised
 the top edge at ss is 2.031 GHz, inside the limit but under the 2% margin, and
-with km lowered the bottom edge at ff is 1.771 GHz, 1.6% inside it. h3h1
-falls as km rises, to 44.5% at ff with every unit off, and stays over the
+with km lowered the bottom edge at ff is 1.770 GHz, 1.7% inside it. h3h1
+falls as km rises, to 47.3% at ff with every unit off, and stays over the
 25% limit. Only the oscillator transformer's km is moved here.
 
 The buffer
@@ -577,9 +583,9 @@ which starts from the committed core.
    * - replica's mirrors (MA1, MA2 and MS1, MS2)
      - nfet 1:1 of 4 reference fingers of 5 um (the tail's width), then pfet 1:2 of 4 fingers of 10 um at l = 1 um
    * - primary tuning caps (CTP1, CTP2)
-     - 187 fF, a 9.52 um square on each terminal
+     - 189 fF, a 9.58 um square on each terminal
    * - secondary tuning caps (CTS1, CTS2)
-     - 115 fF, a 7.43 um square on each terminal
+     - 114 fF, a 7.38 um square on each terminal
 
 The load
 ~~~~~~~~
@@ -601,7 +607,7 @@ when it keeps at least 23 dB of selectivity at every edge (the 20 dB goal of
 hrr plus 3 dB for the pair's large signal) with the largest least
 transimpedance at 3 f, which sets out_h3.
 
-.. list-table:: Buffer transformer candidates, from ``make study-buffer`` (L and km by the partial sums; tuning caps per terminal; least over the six edges)
+.. list-table:: Buffer transformer candidates, from ``make study-buffer``, leads on two sides (L and km by the partial sums; tuning caps per terminal; least over the six edges)
    :header-rows: 1
 
    * - name
@@ -672,15 +678,15 @@ M is chosen and signed off as transformer_buf (the Transformer document gives
 its model's figures). Every candidate keeps about 23.5 to 25 dB, because the
 two tanks are tuned for the edges. The lower couplings (O, P, Q) reject a
 little more and pass less, and the candidates with about 4.4 nH windings (M,
-Q) give the most transimpedance. Each winding of M self-resonates at 13.5 GHz,
-twice the highest third harmonic. M's tuning caps are small, 187 and 115 fF a
-terminal, so the load's 100 fF and the winding's own capacitance make up
+Q) give the most transimpedance. Each winding of M self-resonates at 13.2 GHz
+with its leads on one side, twice the highest third harmonic. M's tuning caps
+are small, 189 and 114 fF a terminal on the committed sizes, so the load's 100 fF and the winding's own capacitance make up
 about half of the secondary's tuning.
 
 The load is tolerant. In ``make study-report`` the primary tuning cap was
 scaled from 0.3 to 3 times its value on the transients at every corner and
-code: hrr stays at 16.8 dB or more from 0.3 to 2 times, falls to 14.19 dB at
-ss with every unit off at 2.5 times and to 11.94 dB there at 3 times. The least
+code: hrr stays at 16.9 dB or more from 0.3 to 2 times, falls to 14.21 dB at
+ss with every unit off at 2.5 times and to 11.97 dB there at 3 times. The least
 detuning that fails the row is therefore between 2.5 and 3 times the
 capacitance, upwards; downwards nothing to 0.3 times fails it.
 
@@ -763,7 +769,8 @@ least out_h3 grew by 4.6%, against the 27% that is missing, and the tail
 ratio of 40 is the mirror's largest and leaves 0.5 mW of the 10.8 mW budget
 at ff, so neither lever reaches the row. The largest transimpedance of the
 candidates is already in M. The row is on the pending list with its best
-figure, 78.9 mV.
+figure, 74.9 mV on the committed sizes (78.9 mV before the band was planned
+again on the redrawn transformer_lo).
 
 The pair does change H3/H1 at large signal, but here it raises it. ``make
 study-report`` drives the pair alone, its drains held at vbuf and its tail the
@@ -781,39 +788,39 @@ its large-signal term adds to the load's selectivity.
      - sum
      - tran bench
    * - tt, every unit on
-     - 24.70 dB
-     - +1.43 dB
-     - 26.13 dB
-     - 26.12 dB
+     - 24.76 dB
+     - +1.35 dB
+     - 26.11 dB
+     - 26.05 dB
    * - tt, every unit off
      - 23.53 dB
-     - +2.73 dB
-     - 26.26 dB
+     - +2.62 dB
      - 26.15 dB
+     - 26.02 dB
    * - ss, every unit on
-     - 23.50 dB
-     - +0.50 dB
-     - 24.00 dB
-     - 23.91 dB
+     - 23.52 dB
+     - +0.46 dB
+     - 23.98 dB
+     - 23.85 dB
    * - ss, every unit off
-     - 23.49 dB
-     - +1.40 dB
-     - 24.89 dB
-     - 24.69 dB
+     - 23.51 dB
+     - +1.33 dB
+     - 24.84 dB
+     - 24.62 dB
    * - ff, every unit on
-     - 25.49 dB
-     - +3.53 dB
-     - 29.02 dB
-     - 28.88 dB
+     - 25.58 dB
+     - +3.40 dB
+     - 28.98 dB
+     - 28.69 dB
    * - ff, every unit off
-     - 23.94 dB
-     - +4.14 dB
-     - 28.08 dB
-     - 28.49 dB
+     - 23.92 dB
+     - +4.11 dB
+     - 28.03 dB
+     - 28.43 dB
 
-The sum lies within 0.41 dB of the tran bench at every corner and code, and
+The sum lies within 0.40 dB of the tran bench at every corner and code, and
 at ff with every unit off, the point that the plan's review picked as the
-hardest, it is 28.08 against 28.49 dB. The plan's review found the pair's
+hardest, it is 28.03 against 28.43 dB. The plan's review found the pair's
 compression taking 0.6 to 3.3 dB from H3/H1 for its drain waveforms; with
 this core's phase between the harmonics the sign is the other way.
 
@@ -828,8 +835,9 @@ can't be drawn in common centroid. One is the buffer's tail
 (1:40, 1 mA), and the other (1:1) feeds a pfet mirror (1:2) that sources the
 replica's 50 uA from vbuf. The buffer's tail then follows the reference and
 not the corner. The pfet mirror's output sits only 0.24 V below vbuf at ss,
-so the replica gets 47.9 uA there (49.2 uA at ff), which the calibration of
-the band takes in. The gate bias is 7/12 of vbuf, so the pair's common source
+and the split mirror's four 5 um fingers take a little less of the reference
+than the tail's two of 10 um, so the replica gets 47.3 uA at ss (47.6 uA at
+tt, 46.9 uA at ff), which the calibration of the band takes in. The gate bias is 7/12 of vbuf, so the pair's common source
 falls to 0.201 V at ss. The operating point below shows the tail mirror's
 output above its vdsat at every corner (the design review's finding on the
 DC-coupled buffer), and tests/test_lo_buffer.py holds at least 50 mV of
@@ -846,24 +854,24 @@ headroom at ss.
      - tail current
    * - tt
      - 1.050 V
-     - 0.270 V
+     - 0.269 V
      - 0.077 V
-     - 0.193 V
-     - 0.927 mA
+     - 0.192 V
+     - 0.944 mA
    * - ss
      - 0.998 V
      - 0.201 V
-     - 0.093 V
-     - 0.108 V
-     - 0.917 mA
+     - 0.092 V
+     - 0.109 V
+     - 0.922 mA
    * - ff
      - 1.103 V
-     - 0.353 V
+     - 0.351 V
      - 0.060 V
-     - 0.293 V
-     - 0.930 mA
+     - 0.291 V
+     - 0.969 mA
 
-The tail runs 7 to 8% under the 1 mA of its ratio, because the mirror's output
+The tail runs 3 to 8% under the 1 mA of its ratio, because the mirror's output
 sits at a lower drain voltage than its diode.
 
 Faults
@@ -885,22 +893,22 @@ Their rows at every corner, from ``make study-report``:
      - missized unit: f_low (1.80 GHz limit)
      - detuned buffer cap: hrr, least of both codes (14 dB limit)
    * - tt
-     - 13.34 mW (caught by 1.34 mW)
+     - 13.42 mW (caught by 1.42 mW)
      - 1.793 GHz
-     - -3.66 dB (caught)
+     - -3.52 dB (caught)
    * - ss
-     - 11.57 mW (missed by 0.43 mW)
-     - 1.694 GHz
-     - -4.86 dB (caught)
+     - 11.56 mW (missed by 0.44 mW)
+     - 1.693 GHz
+     - -4.65 dB (caught)
    * - ff
-     - 14.58 mW (caught by 2.58 mW)
-     - 1.884 GHz (caught by 0.084 GHz)
-     - -0.86 dB (caught)
+     - 14.79 mW (caught by 2.79 mW)
+     - 1.882 GHz (caught by 0.082 GHz)
+     - -0.67 dB (caught)
 
 With the buffer in, the halved tail lifts the block past 12 mW at tt and ff,
-and falls 0.43 mW short at ss, where the core draws least. The plan no longer
-asks for a catch at every corner, because the buffer would need 0.43 mW more
+and falls 0.44 mW short at ss, where the core draws least. The plan no longer
+asks for a catch at every corner, because the buffer would need 0.44 mW more
 at ss for the fault's sake alone; the margin is reported here instead. The
-missized unit is caught at ff, where it lifts f_low 0.084 GHz past the limit;
+missized unit is caught at ff, where it lifts f_low 0.082 GHz past the limit;
 at tt and ss the band's lower end has room enough to stay inside it. The
 detuned buffer cap takes hrr below 3 dB at every corner and code.
