@@ -103,7 +103,7 @@ def main(argv=None):
     print(summary)
 
     def draw(layout, name, size):
-        transformer.draw(kit, layout, name, size["outer"], size["gap"], size["lead"], size["primary"], size["secondary"], size.get("leads", "two_sides"))
+        transformer.draw(kit, layout, name, **size)
 
     return sweep.sign_off(out, sizes, summary, draw, schematic, describe, "transformer_sweep", PORTS, "scripts/sweep_transformer.py", args.signoff)
 

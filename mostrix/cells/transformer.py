@@ -507,6 +507,5 @@ def build(kit, layout, run_dir=None, name="transformer", **parameters):
     values = {key: value for key, value in SIGNED_OFF["transformer"].items()}
     values.update(SIGNED_OFF.get(name, {}))
     values.update(parameters)
-    top, _ = draw(kit, layout, name, values["outer"], values["gap"], values["lead"], values["primary"], values["secondary"],
-                  values.get("leads", "two_sides"))
+    top, _ = draw(kit, layout, name, **values)
     return top

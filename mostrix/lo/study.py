@@ -50,8 +50,7 @@ class StudyError(RuntimeError):
 def model_of(kit, geometry, corner="nom", name="transformer_lo"):
     layout = db.Layout()
     layout.dbu = 0.001
-    top, windings = transformer.draw(kit, layout, name, geometry["outer"], geometry["gap"], geometry["lead"], geometry["primary"], geometry["secondary"],
-                                      geometry.get("leads", "two_sides"))
+    top, windings = transformer.draw(kit, layout, name, **geometry)
     return transformer_model.build(kit, top, windings, corner)
 
 
@@ -772,12 +771,8 @@ def size_buffer(kit, design, work, jobs=7):
     design = design.with_buffer_geometry(chosen["geometry"])
     grid, designs = buffer_grid(kit, design, edges, work / "grid", jobs=jobs)
     choice, _ = pick_buffer(grid)
-    design = designs[choice]
-    design, history = calibrate(kit, design, design.geometry(), work / "band", jobs=jobs)
-    final = transients(kit, design, design.geometry(), work / "final", EDGE_CASES, jobs)
-    design, figures = tuned(kit, design, buffer_edges(final), work / "retune")
-    return {"rows": rows, "chosen": chosen["name"], "edges": edges, "grid": grid, "choice": choice, "history": history,
-            "final": final, "load": figures, "design": design}
+    banded = band_again(kit, designs[choice], work, jobs)
+    return {"rows": rows, "chosen": chosen["name"], "edges": edges, "grid": grid, "choice": choice, **banded}
 
 
 def band_again(kit, design, work, jobs=7):

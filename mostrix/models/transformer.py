@@ -749,8 +749,7 @@ def draw_signed_off(kit, layout, cell):
     if cell not in transformer.SIGNED_OFF:
         raise ModelError(f"{cell!r} is not a signed-off transformer; those are {', '.join(sorted(transformer.SIGNED_OFF))}")
     sizes = transformer.SIGNED_OFF[cell]
-    return transformer.draw(kit, layout, cell, sizes["outer"], sizes["gap"], sizes["lead"], sizes["primary"], sizes["secondary"],
-                            sizes.get("leads", "two_sides"))
+    return transformer.draw(kit, layout, cell, **sizes)
 
 
 def closed_form_resistance(model, windings, stack, name, frequency):
