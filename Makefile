@@ -34,7 +34,7 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-layout: $(GDS)
+layout: $(GDS) build/gds/lo_core.gds
 
 build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 	$(PYTHON) -m mostrix.build $*
@@ -45,6 +45,10 @@ models: $(MODELS)
 
 build/models/%.spice: $(SOURCES) $(wildcard mostrix/models/*.py) mostrix/models/transformer.spice.j2 $(VENV)/.installed
 	$(PYTHON) -m mostrix.models.transformer $* --out build/models
+
+# lo_core from the primitives at the sizes file's sizes, with its tank routes for the model
+build/gds/lo_core.gds build/gds/lo_core.routes.json &: $(SOURCES) $(wildcard mostrix/lo/*.py) mostrix/lo/sizes.spice $(VENV)/.installed
+	$(PYTHON) -m mostrix.lo.layout --out build/gds
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.sh
 	mkdir -p "$(HOME)/.xschem"

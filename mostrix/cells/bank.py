@@ -279,21 +279,24 @@ def weights(bits):
     return [1 << bit for bit in range(bits)]
 
 
-def check_array(kit, bits, capacitance, w, fingers):
+def check_array(kit, bits, capacitance, w, fingers, drawn=None):
     if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= BITS_MAX:
         raise LayoutError(f"bank_array bits = {bits} must be a whole number from 1 to {BITS_MAX}")
-    for weight in weights(bits):
+    drawn = weights(bits) if drawn is None else drawn
+    if len(drawn) != bits:
+        raise LayoutError(f"bank_array has {bits} bits and {len(drawn)} weights")
+    for weight in drawn:
         check_unit(kit, capacitance, w, fingers, weight)
 
 
-def draw_array(kit, layout, name, bits, capacitance, w, fingers, run_dir):
-    """One unit per bit, weighted 1, 2, 4 and so on from bit0, side by side."""
-    check_array(kit, bits, capacitance, w, fingers)
+def draw_array(kit, layout, name, bits, capacitance, w, fingers, run_dir, drawn=None):
+    """One unit per bit, weighted 1, 2, 4 and so on from bit0 unless drawn lists the weights, side by side."""
+    check_array(kit, bits, capacitance, w, fingers, drawn)
     top = layout.create_cell(name)
     canvas = Canvas(kit, layout, top)
     placed = []
     x = 0.0
-    for bit, weight in enumerate(weights(bits)):
+    for bit, weight in enumerate(weights(bits) if drawn is None else drawn):
         unit, ports = _unit(kit, layout, f"{name}_bit{bit}", capacitance, w, fingers, weight, run_dir / f"bit{bit}")
         take_pins(kit, unit)
         box = unit.dbbox()

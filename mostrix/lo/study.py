@@ -878,27 +878,6 @@ def cases(kit, design, work, specs, jobs=7):
     return {key: found[kinds[key]] for key, found in run_side_by_side(jobs, runs).items()}
 
 
-def faulted_benches(patch, folder):
-    """The tran bench netlisted from a copy of the schematics with PATCH applied."""
-    import shutil
-    import subprocess
-
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    shutil.copytree(ROOT / "xschem", folder / "xschem")
-    shutil.copytree(ROOT / "scripts", folder / "scripts")
-    result = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StudyError(f"{patch} does not apply: {result.stdout}{result.stderr}")
-    out = folder / "benches" / "tran.spice"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run([str(folder / "scripts/netlist.sh"), "--bench", str(folder / "xschem/benches/tran.sch"), str(out)], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StudyError(f"the faulted tran bench does not netlist: {result.stdout}{result.stderr}")
-    return out.parent
-
-
 def patched_sizes(patch, folder):
     """A copy of the committed sizes file with PATCH applied, as signoff plants a fault."""
     import shutil
@@ -938,8 +917,8 @@ def report(kit, work, jobs=5):
     halved_path = work / "halved.spice"
     halved_path.write_text(sizes.render(values))
     specs += [(("tail", corner, code), corner, code, None, str(halved_path), "tran", None) for corner in ("tt", "ss", "ff") for code in ("low", "high")]
-    benches = faulted_benches("tests/cases/faults/bank_unit_missized.patch", work / "missized")
-    specs += [(("bank", corner, "low"), corner, "low", None, None, "tran", str(benches)) for corner in ("tt", "ss", "ff")]
+    missized = patched_sizes("tests/cases/faults/bank_unit_missized.patch", work / "missized")
+    specs += [(("bank", corner, "low"), corner, "low", None, str(missized), "tran", None) for corner in ("tt", "ss", "ff")]
     detuned = patched_sizes("tests/cases/faults/buffer_cap_detuned.patch", work / "detuned")
     specs += [(("detuned", corner, code), corner, code, None, str(detuned), "tran", None) for corner, code in EDGE_CASES]
     for factor in DETUNINGS:

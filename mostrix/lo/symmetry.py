@@ -8,6 +8,9 @@ from collections import namedtuple
 from pathlib import Path
 
 TOLERANCE = 0.02
+
+# Magic names a net by the lower left corner of a shape, so mirrored nets differ by the shape's width
+MIRROR_REACH = 3.0
 TOTAL = "total"
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -86,8 +89,38 @@ def read(path):
     return capacitances
 
 
-def compare(capacitances, pairs, tolerance=TOLERANCE):
-    """Rows of every coupling of each pair against its mirror, and of the totals, worst first."""
+def coordinates(net):
+    """(x, y) in um of a net that Magic named by its position, as net_107_03_n21_935 for (107.03, -21.935)."""
+    found = re.fullmatch(r"net_(n?\d+(?:_\d+)?)_(n?\d+(?:_\d+)?)", net)
+    if not found:
+        return None
+
+    def number(text):
+        whole, _, fraction = text.lstrip("n").partition("_")
+        return (-1 if text.startswith("n") else 1) * float(f"{whole}.{fraction or 0}")
+
+    return number(found.group(1)), number(found.group(2))
+
+
+def placed_mirrors(nets, reach=MIRROR_REACH):
+    """Nets named by position, each mapped onto the one at the same height nearest its mirror image in x = 0."""
+    placed = {net: coordinates(net) for net in nets}
+    placed = {net: point for net, point in placed.items() if point is not None}
+    found = {}
+    for net, (x, y) in placed.items():
+        near = [(abs(other_x + x), other) for other, (other_x, other_y) in placed.items() if abs(other_y - y) < 1e-6 and other != net]
+        near = [item for item in near if item[0] <= reach]
+        if near:
+            found[net] = min(near)[1]
+    return found
+
+
+def compare(capacitances, pairs, tolerance=TOLERANCE, mirrors=(), prefixes=()):
+    """Rows of every coupling of each pair against its mirror, and of the totals, worst first.
+
+    mirrors are more nets that map onto each other without being checked, and prefixes are
+    pairs of name prefixes that do the same for whole groups (xcp1_ and xcp2_).
+    """
     if not (math.isfinite(tolerance) and 0 <= tolerance < 1):
         raise SymmetryError(f"tolerance {tolerance} is not between 0 and 1")
     nets = set().union(*capacitances)
@@ -101,6 +134,18 @@ def compare(capacitances, pairs, tolerance=TOLERANCE):
             if net in mirror:
                 raise SymmetryError(f"net {net} is in more than one pair")
         mirror[first], mirror[second] = second, first
+    for first, second in mirrors:
+        if first in mirror or second in mirror:
+            raise SymmetryError(f"net {first} or {second} is mirrored twice")
+        mirror[first], mirror[second] = second, first
+    for first, second in prefixes:
+        for net in nets:
+            for one, two in ((first, second), (second, first)):
+                if net.startswith(one) and net not in mirror:
+                    mirror[net] = two + net[len(one):]
+
+    for net, partner in placed_mirrors(nets - set(mirror)).items():
+        mirror[net] = partner
 
     def between(one, two):
         return capacitances.get(frozenset((one, two)), 0.0)
@@ -131,11 +176,14 @@ def main(argv=None):
     )
     parser.add_argument("netlist")
     parser.add_argument("--pair", nargs=2, action="append", required=True, metavar=("A", "B"))
+    parser.add_argument("--mirror", nargs=2, action="append", default=[], metavar=("A", "B"))
+    parser.add_argument("--prefix", nargs=2, action="append", default=[], metavar=("A", "B"))
     parser.add_argument("--tolerance", type=float, default=TOLERANCE)
     args = parser.parse_args(argv)
 
     try:
-        rows = compare(read(args.netlist), [tuple(pair) for pair in args.pair], args.tolerance)
+        rows = compare(read(args.netlist), [tuple(pair) for pair in args.pair], args.tolerance,
+                       [tuple(pair) for pair in args.mirror], [tuple(pair) for pair in args.prefix])
     except SymmetryError as exc:
         print(f"symmetry: {exc}", file=sys.stderr)
         return 2
