@@ -46,6 +46,10 @@ models: $(MODELS)
 build/models/%.spice: $(SOURCES) $(wildcard mostrix/models/*.py) mostrix/models/transformer.spice.j2 $(VENV)/.installed
 	$(PYTHON) -m mostrix.models.transformer $* --out build/models
 
+# transformer_lo with lo_core's tank routes in series with its ports; lo_core's layout writes the routes file
+build/models/transformer_lo_routed.spice: build/gds/lo_core.routes.json $(SOURCES) $(wildcard mostrix/models/*.py) mostrix/models/transformer.spice.j2 $(VENV)/.installed
+	$(PYTHON) -m mostrix.models.transformer transformer_lo --routes $< --out build/models --name transformer_lo_routed
+
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.sh
 	mkdir -p "$(HOME)/.xschem"
 	scripts/netlist.sh $< $@

@@ -768,3 +768,127 @@ third of the tap's capacitance on the terminals. The capacitance between turns
 of one winding, and from its met4 crossings to the met5 above them, is not in
 the model. The taps' inductance is not in the model either; a tap carries the
 common-mode current alone.
+
+Routes in lo_core
+~~~~~~~~~~~~~~~~~
+
+Inside lo_core the tank nets run on met4 and met5 from the block's ports, where
+transformer_lo's terminals land, to the pair, the banks and the padding caps.
+Magic extracts those routes as capacitance only, but their inductance is not
+small against the tank. A 50 um drain route of 10 um met5 has 0.028 nH, and
+the loop out along one drain route and back along the other, 50 um apart, has
+0.046 nH, about 2% of Lp. We therefore lump the routes' series inductance and
+resistance at the transformer's ports, in a second model file of the same
+subcircuit.
+
+lo_core's layout generator describes its routes in build/gds/lo_core.routes.json.
+Each net is a list of straight bars, walked from the port towards the devices:
+
+.. code-block:: json
+
+   {"cell": "lo_core",
+    "nets": {
+      "p1": [{"layer": "met5", "start": [-36.6, 0.0], "end": [-36.6, -20.0], "width": 12.0, "share": 1.0},
+             {"layer": "met4", "start": [-36.6, -20.0], "end": [-80.0, -20.0], "width": 3.0, "share": 0.6}]}}
+
+.. list-table:: Fields of a bar in the routes file
+   :header-rows: 1
+
+   * - field
+     - meaning
+   * - layer
+     - met1 to met5
+   * - start, end
+     - the ends of the centre line (um, lo_core's frame), along x or along y
+   * - width
+     - drawn width (um), above 0
+   * - share
+     - the part of the net's RF current that the bar carries, above 0 and at most 1
+
+The nets are p1, p2, s1 and s2 (pct and sct are accepted too). A trunk carries
+the whole current, so its share is 1. A branch carries less, and a strap that
+feeds a row of devices along its length is given as several pieces of falling
+share. mostrix/models/routes.py reads the file and refuses anything else, such
+as an unknown key, a diagonal bar, a bar without length or two nets' metal on
+each other, naming the net and the bar (counted from 0).
+
+Every bar is a group of its own in the filament solution above, with the
+thickness and height of its metal from Magic's tech file and its sheet
+resistance from the kit's res_generic models. The solution gives the complex
+impedance Z_ij between bars, each driven in the sense it is walked, and the
+matrix between nets is the sum of share_i share_j Z_ij over the bars of the two
+nets. A bar of share 0.5 thus adds a quarter of its own impedance, and two
+routes whose currents run the same way have a positive mutual inductance.
+With both drain routes walked from the ports, the differential loop is
+L_p1 + L_p2 - 2 M_p1p2, and likewise for the gates.
+
+.. code-block:: sh
+
+   make build/models/transformer_lo_routed.spice
+   python -m mostrix.models.transformer transformer_lo --routes build/gds/lo_core.routes.json --out build/models --name transformer_lo_routed
+
+The Make rule runs the command on the second line. The file holds the
+subcircuit ``transformer_lo_model`` with the same ports, so a bench takes the
+routed model by including this file instead of transformer_lo.spice. Each
+routed port gets an inductor and one res_generic element for each metal that
+its route uses, in series between the port and the winding's own terminal
+(node p1_winding for p1), and K elements couple the route inductors with each
+other. The winding and its capacitance end at p1_winding. The values are
+those at f0. The element lengths are chosen so that the resistors give the
+filament solution's resistance at f0 at the nominal corner, and the kit's res
+corners scale them. The file's header records each route and each loop at f0
+and at 3 f0, and the command prints them. A port whose net the file does not
+name is left as it is. The model is refused if two routes couple by a k of
+magnitude 1 or more, or if the routes' inductance matrix is not positive
+definite or their resistance matrix has a negative eigenvalue.
+
+For the sizing document, ``--report`` prints each route's L and R at f0 and
+3 f0 and both loops, and writes no model:
+
+.. code-block:: text
+
+   routes of lo_core from tests/cases/routes/lo_core.routes.json
+   route       L (nH) at f0  R (ohm) at f0  L (nH) at 3 f0  R (ohm) at 3 f0
+   p1          0.0320        0.3620         0.0320          0.3723
+   p2          0.0320        0.3620         0.0320          0.3723
+   s1          0.0262        0.3495         0.0261          0.3577
+   s2          0.0262        0.3495         0.0261          0.3577
+   p1/p2 loop  0.0614                       0.0612
+   s1/s2 loop  0.0379                       0.0377
+
+That is the test case of tests/cases/routes, not lo_core's drawn routes.
+
+Some parts of the routes are left out. Their coupling to the windings
+themselves is not in the model, because the routes file does not place the
+transformer. Their capacitance is not here either, because the extraction of
+lo_core has it. The vias where a route changes metal add no resistance,
+because the file does not give their cuts. The resistance between routes
+(under a milliohm) and the fall of the routes' L with frequency (0.3% from f0
+to 3 f0) are dropped, because the netlist carries the values at f0 alone.
+
+.. list-table:: Routes against hand figures, from tests/test_routes.py
+   :header-rows: 1
+
+   * - case
+     - model
+     - by hand
+     - test
+   * - one met5 bar, 50 x 10 um, at f0
+     - 27.24 pH
+     - 27.59 pH (Greenhouse's bar)
+     - within 5%
+   * - two such bars 50 um apart, mutual
+     - 4.695 pH
+     - 4.672 pH (Grover's filaments)
+     - within 5%
+   * - the same, loop L1 + L2 - 2 M
+     - 45.09 pH
+     - 45.84 pH
+     - within 5%
+   * - transformer_lo, rise of L across p1 and p2 in ngspice, secondary open
+     - 0.06136 nH
+     - 0.06136 nH (the routes' loop)
+     - within 2%
+
+At 1 MHz the bar reads 27.59 pH, Greenhouse's figure, and at f0 it reads
+1.3% under it because the current crowds to the bar's edges.

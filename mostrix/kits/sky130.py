@@ -149,11 +149,17 @@ MIM_LIMITS = {
 RESCAP_CORNERS = {"nom": "res_typical__cap_typical.spice", "low": "res_low__cap_low.spice", "high": "res_high__cap_high.spice"}
 CAP_CORNERS = {"nom": "parameters_cap_nom.spice", "low": "parameters_cap_low.spice", "high": "parameters_cap_high.spice"}
 
-# the metals of the generic metal resistors, with their Magic type and plane in the tech file
-METAL_RES = {
+# the generic metal resistors of the routing metals, with their Magic type and plane in the tech file
+WIRE_METALS = {
+    "met1": {"model": "sky130_fd_pr__res_generic_m1", "magic": "allm1", "plane": "metal1"},
+    "met2": {"model": "sky130_fd_pr__res_generic_m2", "magic": "allm2", "plane": "metal2"},
+    "met3": {"model": "sky130_fd_pr__res_generic_m3", "magic": "allm3", "plane": "metal3"},
     "met4": {"model": "sky130_fd_pr__res_generic_m4", "magic": "allm4", "plane": "metal4"},
     "met5": {"model": "sky130_fd_pr__res_generic_m5", "magic": "allm5", "plane": "metal5"},
 }
+
+# the transformer's metals
+METAL_RES = {metal: WIRE_METALS[metal] for metal in ("met4", "met5")}
 
 
 # model file reading
@@ -216,6 +222,7 @@ class Kit:
     poly_res = POLY_RES
     mim_limits = MIM_LIMITS
     metal_res = METAL_RES
+    wire_metals = WIRE_METALS
     magic_namespace = "sky130"
 
     def __init__(self, root):
@@ -286,10 +293,11 @@ class Kit:
         dw = value["dw"] * w_scale
         return {"area": area, "dw": dw, "perimeter": area * dw / 2}
 
-    def metal_res_model(self, corner="nom", folder=None, rescap=None):
-        """met4 and met5 as the kit's continuous models describe them, and via4 as its r+c files do, at one res corner.
+    def metal_res_model(self, corner="nom", folder=None, rescap=None, metals=None):
+        """met4 and met5 (or METALS, a table like wire_metals) as the kit's continuous models describe
+        them, and via4 as its r+c files do, at one res corner.
 
-        Returns {metal: {"rsh": ohm/sq, "dw": um}} for met4 and met5, where a wire of drawn w and
+        Returns {metal: {"rsh": ohm/sq, "dw": um}} for each metal, where a wire of drawn w and
         l has rsh * l / (w - 2 dw) as the model computes it, and "via4", the ohm of one via4 cut.
         """
         folder = Path(folder) if folder is not None else self.models.parent / "continuous"
@@ -302,7 +310,7 @@ class Kit:
         models = _read(folder, "models_resistors.spice")
         model_where = folder / "models_resistors.spice"
         found = {}
-        for metal, names in METAL_RES.items():
+        for metal, names in (self.metal_res if metals is None else metals).items():
             short = names["model"].rsplit("_", 1)[1]
             line = re.findall(
                 rf"^\.model\s+{names['model']}\s+r\s.*\brsh\s*=\s*\{{\s*sw_{names['model']}_rs\s*\}}"
@@ -347,8 +355,8 @@ class Kit:
             raise KitError(f"{folder / f'{device}__{process}.pm3.spice'} has {len(found)} bins for w = {w} um, l = {l} um, not 1")
         return found[0]
 
-    def extract_rules(self, path=None):
-        """The heights and capacitance rules of met4 and met5 in Magic's tech file.
+    def extract_rules(self, path=None, metals=None):
+        """The heights and capacitance rules of met4 and met5 (or METALS, a table like wire_metals) in Magic's tech file.
 
         They are read from the first extract style, for its first variant, as the lines
         that hold for that variant. Capacitances are in aF/um2 (area, overlap) and aF/um (edges).
@@ -395,7 +403,8 @@ class Kit:
                 raise KitError(f"{where}: {label} is not a number ({' '.join(hits[0])})") from None
 
         rules = {"halo": value("sidehalo")[0], "height": {}, "area": {}, "perimeter": {}, "sidewall": {}, "overlap": {}, "sideoverlap": {}}
-        for metal, names in METAL_RES.items():
+        metals = self.metal_res if metals is None else metals
+        for metal, names in metals.items():
             kind, plane = names["magic"], names["plane"]
             bottom_thickness = value("height", kind, count=2)
             if len(bottom_thickness) != 2:
@@ -405,7 +414,7 @@ class Kit:
             rules["perimeter"][metal] = value("defaultperimeter", kind, plane)[0]
             sidewall = value("defaultsidewall", kind, plane, count=2)
             rules["sidewall"][metal] = (sidewall[0], sidewall[1] if len(sidewall) > 1 else 0.0)
-            for other, other_names in METAL_RES.items():
+            for other, other_names in metals.items():
                 if other == metal:
                     continue
                 pair = (kind, plane, other_names["magic"], other_names["plane"])

@@ -21,7 +21,8 @@ import numpy
 from mostrix.cells import transformer
 from mostrix.kits import KitError, get_kit
 from mostrix.layout import Canvas, LayoutError
-from mostrix.models import filament
+from mostrix.models import filament, routes
+from mostrix.models.routes import RoutesError
 
 MU0 = 4e-7 * math.pi
 F0 = 1.9e9
@@ -709,7 +710,33 @@ def node_capacitances(model):
 TEMPLATE = Path(__file__).with_name("transformer.spice.j2")
 
 
-def render(model, capacitance=True):
+def lump_routes(kit, routed, corner="nom"):
+    """Routes read from a routes file, lumped at f0 for the netlist and at HARMONIC f0 for the record."""
+    return {key: routes.lump(kit, routed, frequency, corner) for key, frequency in (("f0", F0), ("harmonic", HARMONIC * F0))}
+
+
+def route_context(lumped):
+    """What the template needs of routes lumped by lump_routes."""
+    at_f0, harmonic = lumped["f0"], lumped["harmonic"]
+    rows = [
+        (name, at_f0.inductance[position, position] * 1e9, at_f0.resistance[position],
+         harmonic.inductance[position, position] * 1e9, harmonic.resistance[position])
+        for position, name in enumerate(at_f0.names)
+    ]
+    loops = [(one, two, value * 1e9, other * 1e9) for (one, two, value), (_, _, other) in zip(at_f0.loops(), harmonic.loops())]
+    elements = []
+    for position, name in enumerate(at_f0.names):
+        resistors = at_f0.elements[name]
+        nodes = [f"{name}_winding"] + [f"{name}_route{number}" for number in range(1, len(resistors) + 1)] + [name]
+        elements.append({"name": f"route_{name}", "nodes": nodes, "inductance": at_f0.inductance[position, position], "resistors": resistors})
+    return {
+        "cell": at_f0.routes.cell, "source": at_f0.routes.source, "names": at_f0.names, "rows": rows, "loops": loops,
+        "elements": elements, "pairs": [(f"Lroute_{one}", f"Lroute_{two}", factor) for one, two, factor in at_f0.couplings()],
+    }
+
+
+def render(model, capacitance=True, routed=None):
+    """The model's netlist, with the routes lumped by lump_routes in series with their ports if ROUTED is given."""
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATE.parent), undefined=jinja2.StrictUndefined,
         trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True,
@@ -731,16 +758,23 @@ def render(model, capacitance=True):
         for position, half in enumerate(model.halves):
             pairs.append((f"L{half.name}", f"Lloop{number}", loop.mutual[position] / math.sqrt(selfs[position] * loop.inductance)))
     resistance = {name: model.winding(name, F0)[0] for name in HALVES}
+    terminal = {port: port for port in PORTS}
+    context = None
+    if routed is not None:
+        context = route_context(routed)
+        terminal.update({name: f"{name}_winding" for name in context["names"]})
     return template.render(
         model=model, halves=halves, ports=PORTS, pairs=pairs, loops=loops, capacitance=capacitance, f0=F0,
         lp=model.partial("primary"), ls=model.partial("secondary"), km=model.partial_km(), resistance_f0=resistance,
+        terminal=terminal, routes=context,
     )
 
 
-def write(model, folder):
-    path = Path(folder) / f"{model.cell}.spice"
+def write(model, folder, name=None, routed=None):
+    """Writes NAME.spice (the cell's name by default) into folder, its subcircuit named after the cell."""
+    path = Path(folder) / f"{name or model.cell}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(model))
+    path.write_text(render(model, routed=routed))
     return path
 
 
@@ -817,19 +851,34 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--out", default="build/models")
+    parser.add_argument("--routes", help="routes file of the block around the transformer, to put in series with its ports")
+    parser.add_argument("--name", help="file name of the model without .spice, the cell's name by default")
+    parser.add_argument("--report", action="store_true", help="print the routes at f0 and 3 f0 and write no model")
     args = parser.parse_args(argv)
+    if (args.routes or args.name) and len(args.cells) > 1:
+        parser.error("--routes and --name take one cell")
+    if args.report and not args.routes:
+        parser.error("--report needs --routes")
     try:
         kit = get_kit(args.kit)
+        routed = routes.read(args.routes) if args.routes else None
+        if args.report:
+            print(routes.report(kit, routed, {"f0": F0, f"{HARMONIC} f0": HARMONIC * F0}))
+            return 0
         for cell in args.cells:
             layout = db.Layout()
             layout.dbu = 0.001
             top, windings = draw_signed_off(kit, layout, cell)
             model = build(kit, top, windings)
-            path = write(model, args.out)
+            lumped = lump_routes(kit, routed) if routed else None
+            path = write(model, args.out, args.name, lumped)
             print(f"{cell}: {path}")
-            for name, value in figures(model, windings, kit.extract_rules()["height"]):
+            rows = figures(model, windings, kit.extract_rules()["height"])
+            if routed:
+                rows += routes.figures(kit, routed, {"f0": F0, f"{HARMONIC}f0": HARMONIC * F0})
+            for name, value in rows:
                 print(f"{cell}.{name} = {value:.4g}")
-    except (KitError, LayoutError, ModelError) as error:
+    except (KitError, LayoutError, ModelError, RoutesError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

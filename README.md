@@ -55,7 +55,7 @@ The document Sizing of the oscillator core, in doc/, tells the study and gives i
 | mostrix/kits/ | one module per kit: layers, rules, device names, Magic rc and model paths |
 | mostrix/cells/ | the primitive generators |
 | mostrix/geometry.py | centroid symmetry and guard-ring closure, read back from the GDS |
-| mostrix/models/ | the lumped transformer model, written for each transformer cell into build/models/, and its filament solution |
+| mostrix/models/ | the lumped transformer model, written for each transformer cell into build/models/, its filament solution, and the routes of lo_core lumped at transformer_lo's ports |
 | mostrix/lo/ | the oscillator: its tank model, sizing study and generated sizes file |
 | mostrix/measure.py | the figures of the oscillator's benches, run as their post script |
 | xschem/ | schematics and symbols of the cells; testbenches in xschem/benches/ |
