@@ -41,7 +41,7 @@ build/gds/%.gds: $(SOURCES) $(VENV)/.installed
 
 netlist: $(NETLISTS)
 
-models: $(MODELS)
+models: $(MODELS) build/models/transformer_lo_routed.spice
 
 build/models/%.spice: $(SOURCES) $(wildcard mostrix/models/*.py) mostrix/models/transformer.spice.j2 $(VENV)/.installed
 	$(PYTHON) -m mostrix.models.transformer $* --out build/models
@@ -49,6 +49,10 @@ build/models/%.spice: $(SOURCES) $(wildcard mostrix/models/*.py) mostrix/models/
 # lo_core from the primitives at the sizes file's sizes, with its tank routes for the model
 build/gds/lo_core.gds build/gds/lo_core.routes.json &: $(SOURCES) $(wildcard mostrix/lo/*.py) mostrix/lo/sizes.spice $(VENV)/.installed
 	$(PYTHON) -m mostrix.lo.layout --out build/gds
+
+# transformer_lo with lo_core's tank routes in series with its ports; lo_core's layout writes the routes file
+build/models/transformer_lo_routed.spice: build/gds/lo_core.routes.json $(SOURCES) $(wildcard mostrix/models/*.py) mostrix/models/transformer.spice.j2 $(VENV)/.installed
+	$(PYTHON) -m mostrix.models.transformer transformer_lo --routes $< --out build/models --name transformer_lo_routed
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc scripts/netlist.sh
 	mkdir -p "$(HOME)/.xschem"
