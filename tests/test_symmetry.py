@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from mostrix.lo.symmetry import SymmetryError, compare, read, value
+from mostrix.lo.symmetry import SymmetryError, compare, coordinates, placed_mirrors, read, value
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/symmetry"
@@ -98,3 +98,59 @@ def test_command_exit_codes(name, code, last):
         assert result.stdout == "" and result.stderr.startswith("symmetry: ")
     else:
         assert result.stdout.splitlines()[-1] == last
+
+
+PLACED = dict(mirrors=[("bg1", "bg2")], prefixes=[("xcp1_", "xcp2_")])
+
+
+def test_named_and_placed_nets_are_mirrored():
+    rows = compare(read(CASES / "named_by_place.spice"), TANK, **PLACED)
+    assert sorted((row.pair, row.net) for row in rows if not row.passed) == [(("s1", "s2"), "tail"), (("s1", "s2"), "total")]
+    partners = {row.net: row.partner for row in rows}
+    assert partners["xcp1_x0"] == "xcp2_x0" and partners["bg1"] == "bg2"
+    assert partners["net_n38_685_n21_935"] == "net_37_505_n21_935"
+
+
+def test_without_the_maps_the_named_nets_fail():
+    rows = compare(read(CASES / "named_by_place.spice"), TANK)
+    failed = {row.net for row in rows if not row.passed}
+    assert failed >= {"xcp1_x0", "bg1"} and "net_n38_685_n21_935" not in failed
+
+
+def test_magic_coordinates():
+    assert coordinates("net_107_03_n21_935") == (107.03, -21.935)
+    assert coordinates("net_n5_0") == (-5.0, 0.0)
+    assert coordinates("xcp1_x0") is None and coordinates("net_a_1") is None
+
+
+# the nearer mirror image wins, whichever order the nets come in; past the reach nothing is paired
+@pytest.mark.parametrize("nets, expected", [
+    (["net_10_0", "net_n11_0", "net_n12_0"], "net_n11_0"),
+    (["net_10_0", "net_n12_0", "net_n11_0"], "net_n11_0"),
+    (["net_10_0", "net_n9_5_0", "net_n11_0"], "net_n9_5_0"),
+    (["net_10_0", "net_n11_0", "net_n9_5_0"], "net_n9_5_0"),
+])
+def test_placed_mirror_takes_the_nearest(nets, expected):
+    assert placed_mirrors(nets)["net_10_0"] == expected
+
+
+def test_placed_mirror_stops_at_its_reach():
+    assert "net_10_0" not in placed_mirrors(["net_10_0", "net_n13_1_0"])
+    assert "net_10_0" not in placed_mirrors(["net_10_0", "net_n10_1"])
+
+
+def run_placed(*arguments):
+    return subprocess.run([sys.executable, "-m", "mostrix.lo.symmetry", str(CASES / "named_by_place.spice"), "--pair", "p1", "p2", "--pair", "s1", "s2",
+                           "--mirror", "bg1", "bg2", "--prefix", "xcp1_", "xcp2_", *arguments],
+                          cwd=ROOT, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
+
+
+def test_a_listed_miss_does_not_fail_the_check():
+    result = run_placed("--listed", "s1", "s2", "tail", "--listed", "s1", "s2", "total")
+    assert result.returncode == 0 and "listed miss" in result.stdout
+    assert run_placed().returncode == 1
+
+
+def test_a_listed_miss_that_passes_fails_the_check():
+    result = run_placed("--listed", "s1", "s2", "tail", "--listed", "s1", "s2", "total", "--listed", "p1", "p2", "vss")
+    assert result.returncode == 1 and "no longer fails" in result.stdout

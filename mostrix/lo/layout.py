@@ -261,13 +261,26 @@ NECK_MARGIN = 1.0
 MIM_GAP = 2.0
 
 
+# Capacitance per um of gate width, for sharing each tank net's current among its branches: about
+# what the pair shows at its drain and at its gate at the operating point, and a thin-oxide gate.
+DRAIN_FF_PER_UM = 1.0
+GATE_FF_PER_UM = 1.5
+GATE_FF_PER_UM2 = 8.5
+
+
 def _shares(design):
-    """The part of each tank net's RF current that goes to its bank, its padding and its coupling cap, by capacitance."""
+    """The part of each tank net's RF current that goes to its bank, its padding, its coupling cap and the pair, by capacitance."""
+    pair = design.pair_w * design.pair_fingers
+    buffer = design.buffer_w * design.buffer_fingers * design.buffer_l * GATE_FF_PER_UM2
+    coupling = design.coupling * buffer / (design.coupling + buffer)
     shares = {}
-    for side, unit, padding, extra in (("p", design.primary_unit, design.primary_padding, design.coupling), ("s", design.secondary_unit, design.secondary_padding, 0.0)):
+    for side, unit, padding, extra, device in (
+        ("p", design.primary_unit, design.primary_padding, coupling, pair * DRAIN_FF_PER_UM),
+        ("s", design.secondary_unit, design.secondary_padding, 0.0, pair * GATE_FF_PER_UM),
+    ):
         bank_on = unit * (2 ** sizing.BITS - 1)
-        total = bank_on + padding + extra
-        shares[side] = {"bank": bank_on / total, "padding": padding / total, "coupling": extra / total}
+        total = bank_on + padding + extra + device
+        shares[side] = {"bank": bank_on / total, "padding": padding / total, "coupling": extra / total, "pair": device / total}
     return shares
 
 
@@ -346,7 +359,7 @@ def _tank(core, lib, design, values, lo_ends):
         side.rect("met4", p_left, stub[0], d_connector.right, stub[1])
         side.stack("met3", "met4", d_connector.left, stub[0], d_connector.right, stub[1])
         side.core.canvas.via("met4", "met5", *side.box(p_left, stub[0], p_right, stub[1]))
-        side.route("p", "met4", (p_right, sum(stub) / 2), (d_connector.left, sum(stub) / 2), stub[1] - stub[0], 1.0 - shares["p"]["bank"] - shares["p"]["padding"] - shares["p"]["coupling"])
+        side.route("p", "met4", (p_right, sum(stub) / 2), (d_connector.left, sum(stub) / 2), stub[1] - stub[0], shares["p"]["pair"])
 
         # gate: trunk down from the pad over the pair's outer connector
         # The pair maps onto itself mirrored about its x axis with the gates exchanged, so s2

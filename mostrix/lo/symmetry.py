@@ -179,6 +179,8 @@ def main(argv=None):
     parser.add_argument("--mirror", nargs=2, action="append", default=[], metavar=("A", "B"))
     parser.add_argument("--prefix", nargs=2, action="append", default=[], metavar=("A", "B"))
     parser.add_argument("--tolerance", type=float, default=TOLERANCE)
+    parser.add_argument("--listed", nargs=3, action="append", default=[], metavar=("A", "B", "NET"),
+                        help="a row of pair A/B against NET that is a listed miss: it must fail, and does not fail the check")
     args = parser.parse_args(argv)
 
     try:
@@ -191,18 +193,24 @@ def main(argv=None):
     worst = {}
     for row in rows:
         worst.setdefault(row.pair, row)
-    failing = [row for row in rows if not row.passed]
+    listed = {((first, second), net) for first, second, net in args.listed}
+    failing = [row for row in rows if not row.passed and (row.pair, row.net) not in listed]
+    missed = [row for row in rows if not row.passed and (row.pair, row.net) in listed]
+    stale = listed - {(row.pair, row.net) for row in missed}
     shown = [row for row in rows if not row.passed or worst[row.pair] is row]
     print(f"{'pair':<12} {'net':<16} {'A (fF)':>10} {'B (fF)':>10} {'diff (%)':>9}")
     for row in shown:
         net = row.net if row.net == row.partner else f"{row.net}/{row.partner}"
-        print(f"{'/'.join(row.pair):<12} {net:<16} {row.first * 1e15:>10.4f} {row.second * 1e15:>10.4f} {row.difference * 100:>9.2f}")
-    if failing:
-        print(f"symmetry: FAIL ({len(failing)} rows past {args.tolerance * 100:g}%)")
+        note = "  listed miss" if row in missed else ""
+        print(f"{'/'.join(row.pair):<12} {net:<16} {row.first * 1e15:>10.4f} {row.second * 1e15:>10.4f} {row.difference * 100:>9.2f}{note}")
+    for pair, net in sorted(stale):
+        print(f"symmetry: the listed miss of {'/'.join(pair)} against {net} no longer fails; take it off the list")
+    if failing or stale:
+        extra = f", {len(stale)} listed misses that pass" if stale else ""
+        print(f"symmetry: FAIL ({len(failing)} rows past {args.tolerance * 100:g}%{extra})")
         return 1
-    print("symmetry: PASS")
+    print(f"symmetry: PASS ({len(missed)} listed misses)" if missed else "symmetry: PASS")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

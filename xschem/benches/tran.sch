@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tran bench: lo_core on the models of both transformers, with the next stage's input on the buffer's outputs, 80 ns from a 100 uV differential kick on the gates, at the lowest code (every unit on) and the highest (every unit off)} -600 -500 0 0 0.3 0.3 {}
+T {tran bench: lo_core on the models of both transformers, with the next stage's input on the buffer's outputs, 40 ns from a 100 uV differential kick on the gates, at the lowest code (every unit on) and the highest (every unit off)} -600 -500 0 0 0.3 0.3 {}
 C {vsource.sym} -600 0 0 0 {name=Vcore value=\{vcore\}}
 C {lab_pin.sym} -600 -30 0 0 {name=l1 sig_type=std_logic lab=vcore}
 C {lab_pin.sym} -600 30 0 0 {name=l2 sig_type=std_logic lab=0}
@@ -85,7 +85,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach code low high
-  tran 2p 80n
+  tran 2p 40n
   linearize
   let vd = v(p1) - v(p2)
   let vg = v(s1) - v(s2)

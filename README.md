@@ -61,6 +61,7 @@ The document Sizing of the oscillator core, in doc/, tells the study and gives i
 | xschem/ | schematics and symbols of the cells; testbenches in xschem/benches/ |
 | signoff/ | the locked specification tables, the configurations and the pending list |
 | tests/ | pytest tests; inputs we write in tests/cases/, files taken from elsewhere in tests/fixtures/ |
+| examples/ | a primitive placed in a layout of one's own |
 | doc/ | design notes in reStructuredText |
 
 ## Cells
@@ -84,4 +85,27 @@ The document Sizing of the oscillator core, in doc/, tells the study and gives i
 | transformer_min, transformer_max, transformer_lead31 | further sizes of transformer; transformer_lead31 holds the centre tap's landing at a 31 um lead | p1 p2 pct s1 s2 sct |
 | transformer_lo | the oscillator's transformer, 400 um square: a 4-turn secondary of 10 um around a 2-turn primary of 12 um, leads on one side (p1 s1 s2 p2 on the bottom edge) | p1 p2 pct s1 s2 sct |
 | transformer_buf | the buffer's transformer, 250 um square: a 3-turn secondary of 8 um around a 4-turn primary of 6 um, leads on one side | p1 p2 pct s1 s2 sct |
-| lo_core | the oscillator core and its buffer, schematic only so far: cross-coupled pair, tail, replica bias, two binary banks a side, padding, and the buffer pair with its coupling caps, gate bias, tail mirror and tuning caps; both transformers are lumped models in the benches | p1 p2 s1 s2 sct vcore vbuf vss ibias band0 to band4 bd1 bd2 outp outn |
+| lo_core | the oscillator core and its buffer, drawn from the primitives at the sizes of the sizes file, 307.8 x 209.1 um: cross-coupled pair, tail, replica bias, two binary banks a side, padding, and the buffer pair with its coupling caps, gate bias, tail mirror and tuning caps. transformer_lo's leads land on its top edge and transformer_buf's on its bottom edge; both transformers are lumped models in the benches | p1 p2 s1 s2 sct vcore vbuf vss ibias band0 to band4 bd1 bd2 outp outn |
+
+## Using a primitive in your own layout
+
+Each generator draws into a klayout.db Layout that you own and returns the cell. Place it with a
+`DCplxTrans` in um, and take its labels off with `take_pins` first, because signoff reads the
+flattened layout and would take a placed cell's labels for ports of your top cell. The pin boxes
+that `take_pins` returns tell you where to wire and where to put your own labels.
+`examples/own_layout.py` places a 1:4 mirror twice, the second copy mirrored in x, and labels
+both copies' in and out on the top cell:
+
+    .venv/bin/python examples/own_layout.py build/example/own_top.gds
+
+```python
+cell = mirror.draw(kit, layout, "my_mirror", "nfet", 2.5, 1.0, 4, 4, 2, run_dir)
+pins = take_pins(kit, cell)
+top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1.0, 0.0, False, -20.0, 0.0)))
+top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1.0, 180.0, True, 20.0, 0.0)))
+```
+
+Note that `db.DTrans(50, 0)` with two integers is a rotation code and a mirror flag, not a shift
+of 50 um. Use `DCplxTrans` as above, or `db.DTrans(db.DVector(50.0, 0.0))`. A generator refuses
+a size that it can't draw with a `LayoutError` that names the range, so call its `check` first
+when you sweep sizes. lo_core (mostrix/lo/layout.py) is built the same way from every primitive.
