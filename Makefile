@@ -23,7 +23,7 @@ MODELS := $(TRANSFORMERS:%=build/models/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice) $(LO_CELLS:%=build/netlist/%.spice) $(LO_BENCHES:%=build/benches/%.spice)
 SOURCES := $(wildcard mostrix/*.py mostrix/cells/*.py mostrix/kits/*.py)
 
-.PHONY: all venv layout netlist models check-geometry pytest signoff test pending sweep-transformer sweep-bank study study-buffer study-band study-report clean
+.PHONY: all venv layout netlist models check-geometry pytest signoff test pending sweep-transformer sweep-bank study study-buffer study-band study-report study-trim clean
 
 all: venv layout netlist models signoff
 
@@ -127,6 +127,10 @@ study-band: venv netlist models
 
 study-report: venv netlist models
 	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.study --report --work build/study
+
+# the band trimmed on the extracted lo_core, which it redraws and extracts once more
+study-trim: venv
+	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.study --trim --work build/study --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

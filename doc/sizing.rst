@@ -296,6 +296,38 @@ Over all 32 codes f2 / f stays between 3.001 and 3.009 at tt, 2.967 and 2.969 at
 and corner. The frequency falls with every code step at every corner, and Rp3
 stays above Rp1 at every code.
 
+Trim on the extracted layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once lo_core is drawn, its wiring moves the band edges, and ``make study-trim``
+trims the band on the extraction (mostrix/lo/trim.py). It reads the parasitic
+capacitors of build/extracted/lo_core.spice, which ``signoff extract
+signoff/lo_sky130.toml lo_core`` writes. A capacitor on a tank net (p1, p2, s1
+or s2) is capacitance to ground unless its other end is another tank net, and
+then it bridges the two. The wiring on each bank unit's inner node (xcs1_x0 and
+so on) sits beside the off switch, so we add it to the switch's off capacitance
+and put the sum in series with the unit's MIM again. The extraction holds this
+wiring itself, so the allowance of 0.088 fF per fF of MIM is taken off the
+characterised off state first. A capacitor from an inner node to a tank net is
+counted on the tank net only. When a unit is on, its inner wiring lies across a
+closed switch of a few ohms and is left out.
+
+With these branches in the tank, the Newton trim of the band solves the padding
+and both weight-1 units again. It holds the edges that the committed sizes give
+on the schematic's tank, which are those the calibration on transients set, and
+f2 at 3 f at tt at both edge codes. A unit's capacitance per fF of MIM depends
+on its size, so after each solve the devices are characterised again at the
+units it found, and the solve is repeated until both edges hold within 0.05% on
+them. The first round may move the edges by any amount, because the 2% margin
+and the padding are there to take the wiring. Its sizes are written, lo_core is
+drawn and extracted again, and a second round solves once more. The second
+round must move each edge by less than 0.2%, with both rounds' designs taken on
+the second extraction's wiring, or the trim stops because the wiring has not
+settled. It also stops where a padding would go negative, or where a padding or
+unit falls outside what its primitive can draw (the checks that the sizes file
+is written with). The figures of the trim will be added here once lo_core has a
+layout.
+
 The pair, the bias and the tail
 -------------------------------
 

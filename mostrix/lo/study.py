@@ -130,6 +130,11 @@ def bank_branches(found, design, code):
     return branches
 
 
+def tank_branches(found, design, code):
+    """Every branch of the tank at a code: the pair, the buffer load, both banks and the padding."""
+    return fixed_branches(found) + bank_branches(found, design, code)
+
+
 # the tank
 
 def oscillation(tank, near):
@@ -298,12 +303,14 @@ def tail_headroom(values):
     return values["buffer_tail"] - values["tail_vdsat"]
 
 
-def trim_band(models, found, design, top=TOP, bottom=BOTTOM, steps=12):
+def trim_band(models, found, design, top=TOP, bottom=BOTTOM, steps=12, branches=tank_branches):
     """Padding and units that meet the band edges at the binding corners and hold f2 at 3 f at both edge codes at tt.
 
     plan_band leaves out the units' series resistance and holds the ratio at the binding
     corners, which leaves the typical corner a percent or two off 3 across the band. This
-    step solves the four conditions on the whole tank by Newton steps.
+    step solves the four conditions on the whole tank by Newton steps. BRANCHES gives the
+    tank's branches from a corner's devices, a trial design and a code. The trim on the
+    extracted layout passes its own, with the wiring in (mostrix.lo.trim).
     """
     names = ("primary_padding", "primary_unit", "secondary_padding", "secondary_unit")
 
@@ -311,8 +318,7 @@ def trim_band(models, found, design, top=TOP, bottom=BOTTOM, steps=12):
         trial = replace(design, **dict(zip(names, values)))
         found_at = {}
         for corner, code in (("ss", 0), ("ff", CODES - 1), ("tt", 0), ("tt", CODES - 1)):
-            branches = fixed_branches(found[corner]) + bank_branches(found[corner], trial, code)
-            found_at[(corner, code)] = evaluate(models[corner], branches)
+            found_at[(corner, code)] = evaluate(models[corner], branches(found[corner], trial, code))
         return numpy.array([
             math.log(found_at[("ss", 0)]["f"] / top), math.log(found_at[("ff", CODES - 1)]["f"] / bottom),
             math.log(found_at[("tt", 0)]["ratio"] / HARMONIC), math.log(found_at[("tt", CODES - 1)]["ratio"] / HARMONIC),
@@ -330,7 +336,8 @@ def trim_band(models, found, design, top=TOP, bottom=BOTTOM, steps=12):
             jacobian[:, column] = (residual(moved) - error) / (0.01 * values[column])
         values = values + numpy.linalg.solve(jacobian, -error)
         if (values <= 0).any():
-            raise StudyError(f"the band needs padding or units of {values.round(1).tolist()} fF, not all positive")
+            needs = " and ".join(f"a {name.replace('_', ' ')} of {value:.1f} fF" for name, value in zip(names, values) if value <= 0)
+            raise StudyError(f"the band needs {needs}, and every padding and unit must be positive")
         error = residual(values)
     else:
         raise StudyError(f"the band does not settle: the edges and ratios are still off by {numpy.round(error, 5).tolist()}")
@@ -571,6 +578,7 @@ def run(kit, work, jobs=7):
 def main(argv=None):
     import argparse
     import pickle
+    import sys
 
     from mostrix.kits import get_kit
 
@@ -580,6 +588,8 @@ def main(argv=None):
     parser.add_argument("--report", action="store_true", help="run the figures of the committed design instead of the study")
     parser.add_argument("--buffer", action="store_true", help="size the buffer on the committed core and write the sizes again")
     parser.add_argument("--band", action="store_true", help="plan and calibrate the band of the committed design again, tune the buffer again and write the sizes")
+    parser.add_argument("--trim", action="store_true", help="trim the band on the extracted lo_core, redraw and extract it once, and write the sizes")
+    parser.add_argument("--signoff", default="signoff", help="the signoff command that extracts the redrawn lo_core")
     args = parser.parse_args(argv)
     kit = get_kit("sky130")
     args.work = str(Path(args.work).resolve())
@@ -600,6 +610,21 @@ def main(argv=None):
         found = size_buffer(kit, sizing.design_from(sizes.read()), Path(args.work) / "buffer", args.jobs)
         print(f"buffer transformer {found['chosen']}, fingers, coupling and tail ratio {found['choice']}")
         keep(kit, found, Path(args.work) / "buffer.pickle")
+        return 0
+    if args.trim:
+        from mostrix.lo import trim
+
+        try:
+            design, record = trim.run(kit, Path(args.work) / "trim", args.signoff)
+        except trim.TrimError as error:
+            print(f"study: {error}", file=sys.stderr)
+            return 1
+        for line in trim.table(record):
+            print(line)
+        Path(args.work).mkdir(parents=True, exist_ok=True)
+        with open(Path(args.work) / "trim.pickle", "wb") as handle:
+            pickle.dump({"design": design, **record}, handle)
+        print(f"sizes: {sizes.PATH}")
         return 0
     if args.band:
         found = band_again(kit, sizing.design_from(sizes.read()), Path(args.work) / "band_again", args.jobs)

@@ -45,6 +45,7 @@ The oscillator core and its buffer are sized in code by a study that writes ever
     make study-buffer   # 28 minutes on 8 cores: the buffer on the committed core, then the band again with its load
     make study-band     # 8 minutes on 8 cores: the band and the buffer's tuning again on the committed choices
     make study-report   # the runs behind the sizing document's tables for the committed sizes
+    make study-trim     # the band trimmed on the extracted lo_core, which it redraws and extracts once more
 
 The document Sizing of the oscillator core, in doc/, tells the study and gives its figures.
 
