@@ -45,9 +45,9 @@ def test_a_route_that_lacks_a_half_is_refused():
         post.Routed(Plain(), kit, routes).impedance(F0)
 
 
-# 1% of frequency and 2 points of h3h1, each side of each limit and in both orders
+# 1% of the extracted frequency and 2 points of h3h1, each side of each limit, the lumped run above and below
 @pytest.mark.parametrize("extracted, lumped, holds", [
-    (1.6000, 1.6159, True), (1.6159, 1.6000, True), (1.6000, 1.6161, False), (1.6161, 1.6000, False),
+    (1.6000, 1.6158, True), (1.6000, 1.5842, True), (1.6000, 1.6162, False), (1.6000, 1.5838, False),
 ])
 def test_frequency_limit(extracted, lumped, holds):
     found = post.compare({"f_low_ghz": extracted, "h3h1_pct": 60.0}, {"f_low_ghz": lumped, "h3h1_pct": 60.0})

@@ -40,20 +40,22 @@ def allowance_wiring(found, design):
     return inner
 
 
-def layout(found, gates=0.0, redrawn=0.0):
-    """A stand-in extraction: the plan's allowance on the inner nodes, 2% of the padding as plate wiring on each
-    tank net, GATES more on s1 and s2, and REDRAWN more again on them once the layout has been redrawn."""
+def layout(found, gates=0.0, redrawn=0.0, fringe=trim.MIM_FRINGE):
+    """A stand-in extraction: the plan's allowance on the inner nodes at the first design's units, the MIMs' plate edges and 20 fF of routes as
+    wiring on each tank net, GATES more on s1 and s2, and REDRAWN more again on them once the layout has been redrawn."""
     designs = []
+    kit = get_kit("sky130")
 
     def extract(design):
         designs.append(design)
         ground = {}
         for net in ("p1", "p2", "s1", "s2"):
             side = "secondary" if net.startswith("s") else "primary"
-            ground[net] = 0.02 * getattr(design, f"{side}_padding") * FF
+            ground[net] = fringe * trim.mim_perimeter(kit, design, side) + 20 * FF
             if side == "secondary":
                 ground[net] += gates + (redrawn if len(designs) > 1 else 0.0)
-        return trim.Wiring(ground=ground, inner=allowance_wiring(found["tt"], design))
+        # the inner nodes' wiring is the switches' and the drops', which the trim does not resize
+        return trim.Wiring(ground=ground, inner=allowance_wiring(found["tt"], designs[0]))
 
     return extract
 
@@ -198,7 +200,8 @@ def test_gate_wiring_comes_off_the_secondary_padding(kit, committed, baseline):
     print(f"secondary padding {base.secondary_padding} to {trimmed.secondary_padding} fF, {fall:.1f} fF at ss")
     assert fall == pytest.approx(30, rel=0.2)
     whole = secondary_at_ss(base, layout(found)(base), found), secondary_at_ss(trimmed, extract(trimmed), found)
-    assert whole[1] == pytest.approx(whole[0], abs=1 * FF)
+    # the units and the primary move a little too, so s1's whole to ground holds within 0.5%
+    assert whole[1] == pytest.approx(whole[0], rel=0.005, abs=0)
 
 
 def test_wiring_over_the_secondary_padding_is_refused(kit, committed):
@@ -275,3 +278,41 @@ def test_check_names_what_can_t_be_drawn(kit, field, value, message):
 def test_run_asks_for_the_extraction_first(kit, tmp_path):
     with pytest.raises(trim.TrimError, match="absent.spice: No such file.*\nlo_core must be drawn and extracted first"):
         trim.run(kit, tmp_path / "work", netlist=tmp_path / "absent.spice")
+
+
+# the MIMs' own plate wiring
+
+def test_mim_perimeter_by_hand(kit, committed):
+    design, _, _ = committed
+    model = kit.mim_model()
+    unit = design.primary_unit
+    sides = [(design.primary_padding / model["area"]) ** 0.5 - model["dw"]] + [(unit * 2 ** bit / model["area"]) ** 0.5 - model["dw"] for bit in range(sizing.BITS)]
+    assert trim.mim_perimeter(kit, design, "primary") == pytest.approx(4 * sum(sides), rel=1e-12, abs=0)
+
+
+def test_plate_wiring_is_taken_off_and_put_back_at_the_sizes_tried(kit, committed):
+    design, _, found = committed
+    wiring = layout(found)(design)
+    fixed = trim.without_fringe(wiring, kit, design)
+    assert fixed.ground["s1"] == pytest.approx(20 * FF, rel=1e-9, abs=0)
+    smaller = replace(design, secondary_padding=design.secondary_padding / 2)
+    added = dict((node, value) for node, _, value, _ in trim.fringe_branches(kit, smaller))
+    assert added["s1"] < trim.MIM_FRINGE * trim.mim_perimeter(kit, design, "secondary")
+    assert added["s1"] == pytest.approx(trim.MIM_FRINGE * trim.mim_perimeter(kit, smaller, "secondary"), rel=1e-12, abs=0)
+
+
+def test_wiring_under_the_plates_own_is_refused(kit, committed):
+    design, _, _ = committed
+    wiring = trim.Wiring(ground={"p1": 1 * FF, "p2": 1 * FF, "s1": 1 * FF, "s2": 1 * FF})
+    with pytest.raises(trim.TrimError, match="less than its MIMs'"):
+        trim.without_fringe(wiring, kit, design)
+
+
+def test_plate_wiring_held_fixed_does_not_settle_a_large_trim(kit, committed):
+    # 150 fF per gate net, about what the drawn lo_core carries, takes a third of the
+    # padding's edge away, and a trim that holds that edge's wiring fixed misses it in round 1
+    design, models, found = committed
+    with pytest.raises(trim.TrimError, match="second round moves"):
+        trim.trim(layout(found, gates=130 * FF), design, models, found, kit, fringe=0.0)
+    trimmed, record = trim.trim(layout(found, gates=130 * FF), design, models, found, kit)
+    assert all(abs(move) < trim.EDGE_LIMIT for move in record["rounds"][1]["moves"].values())

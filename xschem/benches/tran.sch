@@ -85,7 +85,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach code low high
-  tran 2p 40n
+  tran 5p 40n
   linearize
   let vd = v(p1) - v(p2)
   let vg = v(s1) - v(s2)
