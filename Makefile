@@ -23,7 +23,7 @@ MODELS := $(TRANSFORMERS:%=build/models/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice) $(LO_CELLS:%=build/netlist/%.spice) $(LO_BENCHES:%=build/benches/%.spice)
 SOURCES := $(wildcard mostrix/*.py mostrix/cells/*.py mostrix/kits/*.py)
 
-.PHONY: all venv layout netlist models check-geometry pytest signoff test pending sweep-transformer sweep-bank study study-buffer study-band study-report study-trim clean
+.PHONY: all venv layout netlist models check-geometry check-symmetry pytest signoff test pending sweep-transformer sweep-bank study study-buffer study-band study-report study-trim clean
 
 all: venv layout netlist models signoff
 
@@ -95,6 +95,15 @@ check-geometry: layout
 	$(PYTHON) -m mostrix.geometry ring build/gds/guard_ring_double.gds guard_ring_double --ring guard_ring_double_ring0
 	$(PYTHON) -m mostrix.geometry ring build/gds/guard_ring_double.gds guard_ring_double --ring guard_ring_double_ring1 --kind n
 
+# the extracted tank's balance: each of p1 and s1 against its mirror within 2% on every net; the
+# one listed miss is on signoff/pending
+SYMMETRY := --pair p1 p2 --pair s1 s2 --mirror bg1 bg2 --mirror bd1 bd2 --mirror outp outn \
+	--prefix xcp1_ xcp2_ --prefix xcs1_ xcs2_ --listed s1 s2 tail
+
+check-symmetry: layout netlist
+	$(SIGNOFF) extract signoff/lo_sky130.toml lo_core
+	$(PYTHON) -m mostrix.lo.symmetry build/extracted/lo_core.spice $(SYMMETRY)
+
 pytest: venv layout netlist models
 	$(PYTHON) -m pytest -q tests
 
@@ -118,7 +127,7 @@ pending:
 
 # the open list is printed whatever the checks gave
 test:
-	@status=0; $(MAKE) --no-print-directory pytest check-geometry signoff || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory pytest check-geometry check-symmetry signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # the oscillator's sizing study, which writes mostrix/lo/sizes.spice, and the runs behind its

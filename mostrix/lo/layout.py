@@ -260,6 +260,11 @@ NECK_MARGIN = 1.0
 # capm keeps 1.34 um from met3 of another net (capm.11)
 MIM_GAP = 2.0
 
+# Magic merges a via4 over a MIM's own via3 contacts into one contact and finds it too narrow,
+# so a plate reaches met5 through a met4 landing this far past its edge.
+VIA4_CLEAR = 1.2
+VIA4_LANDING = 1.6
+
 
 # Capacitance per um of gate width, for sharing each tank net's current among its branches: about
 # what the pair shows at its drain and at its gate at the operating point, and a thin-oxide gate.
@@ -419,7 +424,9 @@ def _tank(core, lib, design, values, lo_ends):
         side.route("s", "met5", (s_middle, 0.0), (s_middle, neck[0]), s_right - s_left)
         side.route("s", "met5", (sum(narrow) / 2, neck[0]), (sum(narrow) / 2, neck[1]), NECK)
         side.route("s", "met5", (s_middle, neck[1]), (s_middle, y_strap), s_right - s_left)
-        side.core.canvas.via("met4", "met5", *side.box(max(plate.left, s_left), plate.bottom, min(plate.right, s_right), plate.top))
+        landing = (plate.top + VIA4_CLEAR, plate.top + VIA4_CLEAR + VIA4_LANDING)
+        side.rect("met4", max(plate.left, s_left), plate.top - 0.5, min(plate.right, s_right), landing[1])
+        side.core.canvas.via("met4", "met5", *side.box(max(plate.left, s_left), landing[0], min(plate.right, s_right), landing[1]))
         side.route("s", "met5", (s_right, y_strap), (strap.right, y_strap), S_STRAP, shares["s"]["bank"])
         side.rect("met5", strap.right - 1.0, strap.bottom, strap.right, strap.top)
         found["bank_s"] = placed
@@ -691,7 +698,7 @@ def _lower(core, lib, design, values, tank, edges, buf_ends):
     plate_p = tune_p[1]["c1"][1]
     y_tune_p = kit.snap(stub[0] - 1.0 - plate_p.top)
     tune_p_bottom = y_tune_p + tune_p_box.bottom
-    edge = kit.snap(min(y_buffer + buffer[0].dbbox().bottom, tune_p_bottom) - MIM_GAP - tune_box.height() - 1.0 - MIM_GAP)
+    edge = kit.snap(min(y_buffer + buffer[0].dbbox().bottom, tune_p_bottom) - MIM_GAP - VIA4_CLEAR - VIA4_LANDING - tune_box.height() - 1.0 - MIM_GAP)
     vss_bottom = (edge, edge + 1.0)
     core.rect("met3", -span, vss_bottom[0], span, vss_bottom[1])
     for sign, nets, d_index in ((-1, {"d": "bd1", "o": "outp", "p": "p1"}, 3), (1, {"d": "bd2", "o": "outn", "p": "p2"}, 6)):
@@ -713,8 +720,10 @@ def _lower(core, lib, design, values, tank, edges, buf_ends):
 
         placed = side.place(tune_s, (o_left + o_right) / 2 - tune_s[1]["c1"][1].center().x, edge + 1.0 + MIM_GAP - tune_box.bottom, flip_x=True)
         plate = side.left_of(placed.pin("c1"))
-        side.rect("met5", o_left, edge, o_right, plate.top)
-        side.core.canvas.via("met4", "met5", *side.box(max(o_left, plate.left), plate.bottom, min(o_right, plate.right), plate.top))
+        landing = (plate.top + VIA4_CLEAR, plate.top + VIA4_CLEAR + VIA4_LANDING)
+        side.rect("met4", max(o_left, plate.left), plate.top - 0.5, min(o_right, plate.right), landing[1])
+        side.rect("met5", o_left, edge, o_right, landing[1])
+        side.core.canvas.via("met4", "met5", *side.box(max(o_left, plate.left), landing[0], min(o_right, plate.right), landing[1]))
         core.pin("met5", nets["o"], *side.box(o_left, edge, o_right, edge + PAD_DEPTH))
         tongue = side.left_of(placed.pin("c0"))
         side.rect("met3", tongue.left, vss_bottom[0], tongue.right, tongue.top)

@@ -38,7 +38,10 @@ def extracted_deck(kit, corner, code, netlist=EXTRACTED, models=(ROUTED, BUFFER_
     deck = study.bench_deck(kit, corner, "tran", study.sizes.PATH, list(models), code)
     deck = _without_core(deck)
     deck = re.sub(r"xdut\.(\w+)\.(\w+)", r"xdut.\1_\2", deck)
-    return deck.replace("\n.end", f"\n.include {Path(netlist).resolve()}\n.end", 1) if "\n.end" in deck else deck + f".include {Path(netlist).resolve()}\n"
+    head, found, tail = deck.rpartition("\n.end\n")
+    if not found:
+        raise PostError("the tran bench does not end with .end")
+    return f"{head}\n.include {Path(netlist).resolve()}\n.end\n{tail}"
 
 
 def lumped_lines(wiring):
@@ -130,3 +133,91 @@ class Routed:
             sense = [self.SENSE[name] for name in order]
             self._cache[key] = matrix[numpy.ix_(index, index)] * numpy.outer(sense, sense)
         return self.model.impedance(frequency) + self._cache[key]
+
+
+PLAIN = study.ROOT / "build/models/transformer_lo.spice"
+ROUTES = study.ROOT / "build/gds/lo_core.routes.json"
+
+
+def route_effect(kit, work, netlist=EXTRACTED, routes_path=ROUTES):
+    """The extracted tran with and without the routes in the model at every corner and code, and f2/f1 of the tank solver both ways."""
+    from mostrix.lo import sizes, sizing
+    from mostrix.models import routes as route_model
+
+    design = sizing.design_from(sizes.read())
+    routes = route_model.read(routes_path)
+    found = {}
+    for name, corner in spice.corners().items():
+        devices = study.corner_devices(kit, corner, design, Path(work) / f"devices_{name}")
+        model = study.model_of(kit, design.geometry(), corner["res"])
+        for code, number in (("low", study.CODES - 1), ("high", 0)):
+            branches = study.tank_branches(devices, design, code=number)
+            plain = study.evaluate(model, branches)
+            routed = study.evaluate(Routed(model, kit, routes), branches)
+            found[(name, code, "ratio")] = (plain["ratio"], routed["ratio"])
+            found[(name, code, "f_tank")] = (plain["f"] / 1e9, routed["f"] / 1e9)
+            for label, models in (("plain", (PLAIN, BUFFER_MODEL)), ("routed", (ROUTED, BUFFER_MODEL))):
+                figures, seconds = run_tran(extracted_deck(kit, corner, code, netlist, models), Path(work) / f"{label}_{name}_{code}", code)
+                found[(name, code, label)] = (figures, seconds)
+    return found
+
+
+def calibrated_edges(kit, work, planned, netlist=EXTRACTED):
+    """The tank solver's edges moved by the extracted transients' miss of the band's aims, as study.calibrate does on the schematic.
+
+    PLANNED is (f_high at ss, f_low at ff) in Hz that the last trim held.
+    """
+    corners = spice.corners()
+    high, _ = run_tran(extracted_deck(kit, corners["ss"], "high", netlist), Path(work) / "ss_high", "high")
+    low, _ = run_tran(extracted_deck(kit, corners["ff"], "low", netlist), Path(work) / "ff_low", "low")
+    found = (high["f_high_ghz"] * 1e9, low["f_low_ghz"] * 1e9)
+    return found, (planned[0] * study.TOP / found[0], planned[1] * study.BOTTOM / found[1])
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from mostrix.kits import get_kit
+
+    parser = argparse.ArgumentParser(prog="python -m mostrix.lo.post")
+    parser.add_argument("--work", default="build/study/post")
+    parser.add_argument("--routes", action="store_true", help="the tran bench with and without the routes at every corner and code")
+    parser.add_argument("--calibrate", nargs=2, type=float, metavar=("HIGH", "LOW"),
+                        help="the edges (GHz) that the last trim held; prints them moved by the extracted transients' miss")
+    args = parser.parse_args(argv)
+    kit = get_kit("sky130")
+    work = Path(args.work).resolve()
+    try:
+        if args.calibrate:
+            found, edges = calibrated_edges(kit, work, (args.calibrate[0] * 1e9, args.calibrate[1] * 1e9))
+            print(f"extracted tran: f_high at ss {found[0] / 1e9:.4f} GHz, f_low at ff {found[1] / 1e9:.4f} GHz, "
+                  f"against {study.TOP / 1e9:.4f} and {study.BOTTOM / 1e9:.4f}")
+            print(f"edges to hold: --edges {edges[0] / 1e9:.4f} {edges[1] / 1e9:.4f}")
+            return 0
+        if args.routes:
+            found = route_effect(kit, work)
+            print("corner code  f2/f1 plain  f2/f1 routed  tran f plain  tran f routed  h3h1 plain  h3h1 routed  s/ns")
+            for name in spice.corners():
+                for code in ("low", "high"):
+                    key = "f_low_ghz" if code == "low" else "f_high_ghz"
+                    plain, seconds = found[(name, code, "plain")]
+                    routed, _ = found[(name, code, "routed")]
+                    ratios = found[(name, code, "ratio")]
+                    print(f"{name:6} {code:5} {ratios[0]:11.4f} {ratios[1]:13.4f} {plain[key]:13.4f} {routed[key]:14.4f} {plain['h3h1_pct']:11.2f} {routed['h3h1_pct']:12.2f} {seconds / 40:5.2f}")
+            return 0
+        found = lumped_check(kit, work)
+    except (PostError, study.StudyError, spice.SpiceError) as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    for label in ("extracted", "lumped"):
+        figures = found[label]
+        print(f"{label}: f_low {figures['f_low_ghz']:.4f} GHz, h3h1 {figures['h3h1_pct']:.2f}%")
+    print(f"frequency apart {100 * found['frequency_share']:.2f}% (at most {100 * FREQUENCY_SHARE:g}%), h3h1 {found['h3h1_points']:.2f} points (at most {H3H1_POINTS:g})")
+    print(f"seconds: extracted {found['seconds'][0]:.0f}, lumped {found['seconds'][1]:.0f}, for 40 ns")
+    print("lumped check: " + ("holds" if found["holds"] else "MISSED"))
+    return 0 if found["holds"] else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -590,6 +590,8 @@ def main(argv=None):
     parser.add_argument("--band", action="store_true", help="plan and calibrate the band of the committed design again, tune the buffer again and write the sizes")
     parser.add_argument("--trim", action="store_true", help="trim the band on the extracted lo_core, redraw and extract it once, and write the sizes")
     parser.add_argument("--signoff", default="signoff", help="the signoff command that extracts the redrawn lo_core")
+    parser.add_argument("--edges", nargs=2, type=float, metavar=("HIGH", "LOW"),
+                        help="with --trim, the tank solver's f_high at ss and f_low at ff to hold (GHz), as make study-calibrate prints them")
     args = parser.parse_args(argv)
     kit = get_kit("sky130")
     args.work = str(Path(args.work).resolve())
@@ -615,7 +617,8 @@ def main(argv=None):
         from mostrix.lo import trim
 
         try:
-            design, record = trim.run(kit, Path(args.work) / "trim", args.signoff)
+            edges = (args.edges[0] * 1e9, args.edges[1] * 1e9) if args.edges else (None, None)
+            design, record = trim.run(kit, Path(args.work) / "trim", args.signoff, top=edges[0], bottom=edges[1])
         except trim.TrimError as error:
             print(f"study: {error}", file=sys.stderr)
             return 1

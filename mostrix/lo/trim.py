@@ -333,11 +333,13 @@ def redraw(kit, design, out, signoff="signoff", netlist=EXTRACTED, gds=GDS):
     return wiring(netlist)
 
 
-def run(kit, work, signoff="signoff", netlist=EXTRACTED):
+def run(kit, work, signoff="signoff", netlist=EXTRACTED, top=None, bottom=None):
     """The committed design trimmed on the extracted lo_core, with the sizes file written; returns the design and the record.
 
     The extraction on disk is taken to be of the committed sizes. When the second round is
     refused, the sizes file keeps the first round's design, from which the layout was redrawn.
+    TOP and BOTTOM (Hz) are the edges of the tank solver to hold; by default the committed
+    design's own on the schematic, which holds only for a design that is not trimmed yet.
     """
     try:
         first = wiring(netlist)
@@ -356,7 +358,7 @@ def run(kit, work, signoff="signoff", netlist=EXTRACTED):
     def extract(trial):
         return first if trial == design else redraw(kit, trial, Path(work) / "extract", signoff, netlist)
 
-    trimmed, record = trim(extract, design, models, characterise, kit)
+    trimmed, record = trim(extract, design, models, characterise, kit, top, bottom)
     sizing.write(kit, trimmed)
     return trimmed, record
 
