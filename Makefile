@@ -23,7 +23,7 @@ MODELS := $(TRANSFORMERS:%=build/models/%.spice)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.spice) $(LO_CELLS:%=build/netlist/%.spice) $(LO_BENCHES:%=build/benches/%.spice)
 SOURCES := $(wildcard mostrix/*.py mostrix/cells/*.py mostrix/kits/*.py)
 
-.PHONY: all venv layout netlist models check-geometry check-symmetry pytest signoff test pending sweep-transformer sweep-bank study study-buffer study-band study-report study-trim clean
+.PHONY: all venv layout netlist models check-geometry check-symmetry pytest signoff test pending sweep-transformer sweep-bank study study-buffer study-band study-report study-trim study-calibrate study-lumped study-routes clean
 
 all: venv layout netlist models signoff
 
@@ -146,8 +146,22 @@ study-report: venv netlist models
 	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.study --report --work build/study
 
 # the band trimmed on the extracted lo_core, which it redraws and extracts once more
+# the extracted transients at the binding corners against the band's aims, and the tank solver's
+# edges for the next make study-trim EDGES="HIGH LOW"; EDGES are the edges the last trim held (GHz)
+study-calibrate: venv layout netlist models
+	$(SIGNOFF) extract signoff/lo_sky130.toml lo_core
+	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.post --calibrate $(EDGES) --work build/study/calibrate
+
+study-lumped: venv layout netlist models
+	$(SIGNOFF) extract signoff/lo_sky130.toml lo_core
+	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.post --work build/study/lumped
+
+study-routes: venv layout netlist models
+	$(SIGNOFF) extract signoff/lo_sky130.toml lo_core
+	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.post --routes --work build/study/routes
+
 study-trim: venv
-	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.study --trim --work build/study --signoff $(SIGNOFF)
+	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.study --trim $(if $(EDGES),--edges $(EDGES)) --work build/study --signoff $(SIGNOFF)
 
 clean:
 	rm -rf build

@@ -40,8 +40,8 @@ def allowance_wiring(found, design):
     return inner
 
 
-def layout(found, gates=0.0, redrawn=0.0, fringe=trim.MIM_FRINGE):
-    """A stand-in extraction: the plan's allowance on the inner nodes at the first design's units, the MIMs' plate edges and 20 fF of routes as
+def layout(found, gates=0.0, redrawn=0.0, fringe=trim.MIM_OVERLAP):
+    """A stand-in extraction: the plan's allowance on the inner nodes at the first design's units, the MIMs' plate overlap and 20 fF of routes as
     wiring on each tank net, GATES more on s1 and s2, and REDRAWN more again on them once the layout has been redrawn."""
     designs = []
     kit = get_kit("sky130")
@@ -51,7 +51,7 @@ def layout(found, gates=0.0, redrawn=0.0, fringe=trim.MIM_FRINGE):
         ground = {}
         for net in ("p1", "p2", "s1", "s2"):
             side = "secondary" if net.startswith("s") else "primary"
-            ground[net] = fringe * trim.mim_perimeter(kit, design, side) + 20 * FF
+            ground[net] = fringe * trim.mim_area(kit, design, side) + 20 * FF
             if side == "secondary":
                 ground[net] += gates + (redrawn if len(designs) > 1 else 0.0)
         # the inner nodes' wiring is the switches' and the drops', which the trim does not resize
@@ -282,12 +282,17 @@ def test_run_asks_for_the_extraction_first(kit, tmp_path):
 
 # the MIMs' own plate wiring
 
-def test_mim_perimeter_by_hand(kit, committed):
+def test_mim_area_by_hand(kit, committed):
     design, _, _ = committed
     model = kit.mim_model()
     unit = design.primary_unit
     sides = [(design.primary_padding / model["area"]) ** 0.5 - model["dw"]] + [(unit * 2 ** bit / model["area"]) ** 0.5 - model["dw"] for bit in range(sizing.BITS)]
-    assert trim.mim_perimeter(kit, design, "primary") == pytest.approx(4 * sum(sides), rel=1e-12, abs=0)
+    assert trim.mim_area(kit, design, "primary") == pytest.approx(sum(side ** 2 for side in sides), rel=1e-12, abs=0)
+
+
+def test_plate_overlap_against_the_extracted_mim_cap():
+    # the signed-off mim_cap's extraction books 4.75656 fF between its plates beside the device
+    assert trim.MIM_OVERLAP * 6.92 ** 2 == pytest.approx(4.75656e-15, rel=1e-4, abs=0)
 
 
 def test_plate_wiring_is_taken_off_and_put_back_at_the_sizes_tried(kit, committed):
@@ -297,8 +302,8 @@ def test_plate_wiring_is_taken_off_and_put_back_at_the_sizes_tried(kit, committe
     assert fixed.ground["s1"] == pytest.approx(20 * FF, rel=1e-9, abs=0)
     smaller = replace(design, secondary_padding=design.secondary_padding / 2)
     added = dict((node, value) for node, _, value, _ in trim.fringe_branches(kit, smaller))
-    assert added["s1"] < trim.MIM_FRINGE * trim.mim_perimeter(kit, design, "secondary")
-    assert added["s1"] == pytest.approx(trim.MIM_FRINGE * trim.mim_perimeter(kit, smaller, "secondary"), rel=1e-12, abs=0)
+    assert added["s1"] < trim.MIM_OVERLAP * trim.mim_area(kit, design, "secondary")
+    assert added["s1"] == pytest.approx(trim.MIM_OVERLAP * trim.mim_area(kit, smaller, "secondary"), rel=1e-12, abs=0)
 
 
 def test_wiring_under_the_plates_own_is_refused(kit, committed):
@@ -309,10 +314,10 @@ def test_wiring_under_the_plates_own_is_refused(kit, committed):
 
 
 def test_plate_wiring_held_fixed_does_not_settle_a_large_trim(kit, committed):
-    # 150 fF per gate net, about what the drawn lo_core carries, takes a third of the
-    # padding's edge away, and a trim that holds that edge's wiring fixed misses it in round 1
+    # 120 fF per gate net, about what the drawn lo_core carries, takes a third of the
+    # padding away, and a trim that holds its plate overlap fixed misses that in round 1
     design, models, found = committed
     with pytest.raises(trim.TrimError, match="second round moves"):
-        trim.trim(layout(found, gates=130 * FF), design, models, found, kit, fringe=0.0)
-    trimmed, record = trim.trim(layout(found, gates=130 * FF), design, models, found, kit)
+        trim.trim(layout(found, gates=100 * FF), design, models, found, kit, fringe=0.0)
+    trimmed, record = trim.trim(layout(found, gates=100 * FF), design, models, found, kit)
     assert all(abs(move) < trim.EDGE_LIMIT for move in record["rounds"][1]["moves"].values())

@@ -28,13 +28,14 @@ EDGES = {"f_high": ("ss", 0), "f_low": ("ff", study.CODES - 1)}
 PASSES = 5
 SETTLED = 0.05
 
-# A MIM's top plate also couples to its own bottom plate past the capm, along its edges, and
-# the extraction books that on the tank net as wiring. It follows the MIM's size, so the trim
-# takes it off the extraction at the drawn sizes and puts it back at the sizes it tries. Two
-# extractions of lo_core whose MIMs on each tank net differ by 15.4 and 16.2 um of edge gave
-# 7.4 and 8.1 fF less wiring on p1 and s1 (the Sizing document, section Trim on the extracted
-# layout); without this term the second round moved both band edges by 0.3 to 0.4%.
-MIM_FRINGE = 0.49e-15
+# Magic books the top plate's overlap of the bottom plate as wiring beside the MIM device,
+# about 0.1 fF per um2 of MIM (mim_cap's extraction: 4.76 fF beside a 6.92 um square). It
+# follows the MIM's size, so the trim takes it off the extraction at the drawn sizes and puts
+# it back at the sizes it tries. Two extractions of lo_core whose MIMs on each tank net differ
+# by 77 and 86 um2 gave 7.4 and 8.1 fF less wiring on p1 and s1; without this term the second
+# round moved both band edges by 0.3 to 0.4% (the Sizing document, section Trim on the
+# extracted layout).
+MIM_OVERLAP = 4.7566e-15 / 6.92 ** 2
 
 
 class TrimError(study.StudyError):
@@ -179,35 +180,35 @@ def net_branches(wiring):
     return branches
 
 
-def mim_perimeter(kit, design, side):
-    """um of top-plate edge of the padding and the five units on one terminal of SIDE, their squares taken unsnapped."""
+def mim_area(kit, design, side):
+    """um2 of the padding and the five units on one terminal of SIDE, their squares taken unsnapped."""
     model = kit.mim_model()
 
-    def edge(capacitance):
-        return 4 * max(math.sqrt(max(capacitance, 0.0) / model["area"]) - model["dw"], 0.0)
+    def area(capacitance):
+        return max(math.sqrt(max(capacitance, 0.0) / model["area"]) - model["dw"], 0.0) ** 2
 
     unit = getattr(design, f"{side}_unit")
-    return edge(getattr(design, f"{side}_padding")) + sum(edge(unit * 2 ** bit) for bit in range(sizing.BITS))
+    return area(getattr(design, f"{side}_padding")) + sum(area(unit * 2 ** bit) for bit in range(sizing.BITS))
 
 
-def fringe_branches(kit, design, fringe=MIM_FRINGE):
+def fringe_branches(kit, design, fringe=MIM_OVERLAP):
     """The MIMs' own plate wiring on each tank net at the design's sizes."""
-    return [(node, "0", fringe * mim_perimeter(kit, design, side), 0.0) for side, nodes in study.SIDES.items() for node in nodes]
+    return [(node, "0", fringe * mim_area(kit, design, side), 0.0) for side, nodes in study.SIDES.items() for node in nodes]
 
 
-def without_fringe(wiring, kit, design, fringe=MIM_FRINGE):
+def without_fringe(wiring, kit, design, fringe=MIM_OVERLAP):
     """WIRING, extracted from the layout of DESIGN, less the MIMs' own plate wiring at the design's sizes."""
     ground = dict(wiring.ground)
     for side, nodes in study.SIDES.items():
         for node in nodes:
-            ground[node] = ground.get(node, 0.0) - fringe * mim_perimeter(kit, design, side)
+            ground[node] = ground.get(node, 0.0) - fringe * mim_area(kit, design, side)
             if ground[node] < 0:
                 raise TrimError(f"{node} has {wiring.ground.get(node, 0.0) * 1e15:.1f} fF of wiring, less than its MIMs' "
-                                f"{fringe * mim_perimeter(kit, design, side) * 1e15:.1f} fF of plate edge alone")
+                                f"{fringe * mim_area(kit, design, side) * 1e15:.1f} fF of plate overlap alone")
     return Wiring(ground=ground, coupling=dict(wiring.coupling), inner=dict(wiring.inner))
 
 
-def tank_branches(wiring, allowance=study.OFF_WIRING, kit=None, fringe=MIM_FRINGE):
+def tank_branches(wiring, allowance=study.OFF_WIRING, kit=None, fringe=MIM_OVERLAP):
     """A function of (devices at a corner, design, code) that gives the tank's branches with WIRING in, for study.trim_band.
 
     With KIT, WIRING is taken to be without the MIMs' plate wiring, which is added back at the sizes of the design tried.
@@ -224,7 +225,7 @@ def edges(models, found, design, branches=study.tank_branches):
     return {name: study.evaluate(models[corner], branches(found[corner], design, code))["f"] for name, (corner, code) in EDGES.items()}
 
 
-def solve(models, found, design, wiring, top, bottom, allowance=study.OFF_WIRING, kit=None, fringe=MIM_FRINGE):
+def solve(models, found, design, wiring, top, bottom, allowance=study.OFF_WIRING, kit=None, fringe=MIM_OVERLAP):
     """study.trim_band with the wiring in."""
     try:
         return study.trim_band(models, found, design, top, bottom, branches=tank_branches(wiring, allowance, kit, fringe))
@@ -253,7 +254,7 @@ def check(kit, design):
 
 # the loop
 
-def settle(models, characterise, devices, design, wiring, top, bottom, allowance=study.OFF_WIRING, kit=None, fringe=MIM_FRINGE):
+def settle(models, characterise, devices, design, wiring, top, bottom, allowance=study.OFF_WIRING, kit=None, fringe=MIM_OVERLAP):
     """The design solved on WIRING, and the devices characterised at its units.
 
     A unit's capacitance per fF of MIM depends on its size, so after each solve the devices
@@ -272,7 +273,7 @@ def settle(models, characterise, devices, design, wiring, top, bottom, allowance
     raise TrimError(f"the devices characterised at the solved units still move {misses} after the last solve (PASSES = {PASSES})")
 
 
-def trim(extract, design, models, found, kit, top=None, bottom=None, limit=EDGE_LIMIT, allowance=study.OFF_WIRING, fringe=MIM_FRINGE):
+def trim(extract, design, models, found, kit, top=None, bottom=None, limit=EDGE_LIMIT, allowance=study.OFF_WIRING, fringe=MIM_OVERLAP):
     """The design solved again on the wiring of its extracted layout, in two rounds, and a record of both.
 
     EXTRACT gives the Wiring of the layout drawn from a design. FOUND is the devices at each
@@ -280,7 +281,7 @@ def trim(extract, design, models, found, kit, top=None, bottom=None, limit=EDGE_
     them again. TOP and BOTTOM default to the edges that DESIGN gives on the schematic, which
     the calibration on transients set. The first round may move an edge by any amount. The
     second, on the layout redrawn from the first's sizes, must move each by less than LIMIT %.
-    FRINGE is the MIMs' plate wiring per um of edge (F), or 0 to hold the wiring fixed.
+    FRINGE is the MIMs' plate wiring per um2 (F), or 0 to hold the wiring fixed.
     """
     characterise = found if callable(found) else (lambda _: found)
     devices = characterise(design)
