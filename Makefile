@@ -152,8 +152,10 @@ study-calibrate: venv layout netlist models
 	$(SIGNOFF) extract signoff/lo_sky130.toml lo_core
 	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.post --calibrate $(EDGES) --work build/study/calibrate
 
+# the second methods: sct's capacitance by hand, and the schematic with the tank wiring lumped
 study-lumped: venv layout netlist models
 	$(SIGNOFF) extract signoff/lo_sky130.toml lo_core
+	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.post --hand --work build/study/hand
 	$(STUDY_ENV) $(PYTHON) -m mostrix.lo.post --work build/study/lumped
 
 study-routes: venv layout netlist models

@@ -313,12 +313,15 @@ review of the buffer and layout plan once the core was sized.
        bank switches' fingers drawn wide, transients cut to what each figure
        needs, and the first extracted transient timed before any bench is
        added.
-     - Partly built. Bank switch fingers widen up to 32 um with the weight,
-       so each five-bit bank has 18 fingers, and the tail mirror's diode is
-       two fingers of 10 um. The schematic of lo_core has 272 MOS fingers
-       (test_netlisted_schematic_counts_its_fingers), over the budget of
-       about 250 before the primitives' dummies are counted. The timed first
-       extracted transient comes with the issue that draws lo_core.
+     - Built. Bank switch fingers widen up to 32 um with the weight, so each
+       five-bit bank has 18 fingers, and the tail mirror's diode is two
+       fingers of 10 um. The extracted lo_core has 288 MOS devices (272
+       active fingers and 16 dummies), over the budget of about 250. Its
+       first tran, 80 ns at a 2 ps step, took about 2.3 s per simulated ns
+       on one core; the bench is now 40 ns at a 5 ps step, 0.9 s per
+       simulated ns, and ``signoff run signoff/lo_sky130.toml`` takes
+       15.2 minutes on two pinned cores (the sizing document, section Extraction
+       and simulation time).
    * - 20
      - The trim's stop rule fired on the shift it exists to correct.
      - medium
@@ -329,9 +332,15 @@ review of the buffer and layout plan once the core was sized.
      - No limit on the first correction. The second round must move each
        edge by less than 0.2%, and the study stops with an error only when
        the padding goes negative or a unit leaves its range.
-     - Not built yet. The trim on the extraction and its unit tests (30 fF
-       per gate net converges in two rounds, more than the padding stops
-       with an error) come with the issue that draws lo_core.
+     - Built. ``make study-trim`` trims the band on lo_core's extraction in
+       two rounds, the first with no limit and the second under 0.2%
+       (tests/test_trim.py holds 30 fF per gate net converging in two
+       rounds and more than the padding stopping with an error). On the
+       drawn lo_core the first round moved f_high by 7.8% and f_low by 5.9%
+       and the second by 0.006% and 0.026%; trimmed again at the edges that
+       the extracted transients called for, the second round moved them by
+       0.002% and 0.036% (the sizing document, section Trim and calibration
+       on the extraction).
    * - 21
      - Route inductance inside lo_core was never simulated.
      - medium
@@ -342,8 +351,12 @@ review of the buffer and layout plan once the core was sized.
      - The tank routes inside lo_core are in the transformer model, lumped
        at lo_core's ports and computed by the filament solution, and a
        route too short to matter is stated with its figure.
-     - Not built yet. The routes' inductance and the tran bench with and
-       without it come with the issue that draws lo_core.
+     - Built. lo_core's generator writes its tank routes as drawn, and the
+       routed model of transformer_lo, which lo_sky130 simulates, puts them
+       in series at lo_core's ports: ROUTE_P_LOOP nH on the drain loop and
+       ROUTE_S_LOOP nH on the gate loop at f0. ``make study-routes`` runs the
+       tran bench on the extraction with and without them and compares f2/f1,
+       h3h1_pct and f_high (the sizing document, section Tank routes).
    * - 22
      - The oscillator transformer's windings leave on two sides.
      - high

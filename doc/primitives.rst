@@ -581,9 +581,12 @@ bank_array places one unit per bit, weighted 1, 2, 4 and so on from bit0,
 side by side. The MIM plates rise on met4 to a met5 strap (t), a met1 bus
 below the units joins the rings (vss), and a met3 bus below that joins the
 resistors (vb). Its ports are t, bit0 to bitN-1, vb and vss, for 1 to 5 bits.
-No array is signed off yet, and bank_array stays on the pending list until
-lo_core signs it off. Its tests in tests/test_bank.py check the ports, the
-unit sizes and each unit's ring, and nothing runs DRC or LVS on an array yet.
+A caller may give each bit's weight instead of the binary ones, as lo_core does
+from the sizes file. The four arrays of lo_core are signed off inside it by
+``signoff run signoff/lo_sky130.toml`` (drc and lvs), where each bit's gate
+connector drops on met2 to a met3 bus under the array. Its tests in
+tests/test_bank.py check the ports, the unit sizes and each unit's ring, and no
+array is signed off on its own.
 
 Sizing of the first unit
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -15,15 +15,18 @@ the whole study, and ``make study-buffer`` sizes the buffer on the committed
 core and plans the band again with the buffer's load (28 minutes on 8 cores).
 ``make study-band`` plans the band and tunes the buffer again on the committed
 choices, where a primitive under them has changed (8 minutes).
-The lo_core schematic includes the sizes file, and the layout will read it.
+The lo_core schematic includes the sizes file, and its layout reads it.
 
-Everything below is simulated on the schematic with the kit's devices and the
-lumped models of both transformers (the Transformer document, section Model),
-with the next stage's input (100 fF on each output and 2 kOhm across) on the
-buffer's outputs. There is no layout yet, so no wiring capacitance is in these
-figures, apart from an allowance on the bank units described below. Each table
-names the run that made it. ``make study-report`` reruns the tables of the
-committed sizes that are not signoff's.
+The sections up to the buffer's are simulated on the schematic with the kit's
+devices and the lumped models of both transformers (the Transformer document,
+section Model), with the next stage's input (100 fF on each output and 2 kOhm
+across) on the buffer's outputs, and with the sizes before the trim on the
+extraction (paddings of 302.1 and 339.67 fF, units of 19.51 and 23.94 fF). No
+wiring capacitance is in those figures, apart from an allowance on the bank
+units described below. The section The layout and its extraction gives every
+row on lo_core's extraction at the committed sizes, which the trim set. Each
+table names the run that made it. ``make study-report`` reruns the tables on
+the schematic that are not signoff's.
 
 The coupled tank
 ----------------
@@ -314,8 +317,12 @@ closed switch of a few ohms and is left out.
 
 With these branches in the tank, the Newton trim of the band solves the padding
 and both weight-1 units again. It holds the edges that the committed sizes give
-on the schematic's tank, which are those the calibration on transients set, and
-f2 at 3 f at tt at both edge codes. A unit's capacitance per fF of MIM depends
+on the schematic's tank, which are those the calibration on transients set, or
+the edges given to it (``make study-trim EDGES="HIGH LOW"`` in GHz), and f2 at
+3 f at tt at both edge codes. The overlap of each MIM's plates that Magic books
+as wiring beside the device follows the MIM's area, about 0.1 fF per um2, so the
+trim takes it off the extraction at the drawn sizes and adds it back at the
+sizes it tries. A unit's capacitance per fF of MIM depends
 on its size, so after each solve the devices are characterised again at the
 units it found, and the solve is repeated until both edges hold within 0.05% on
 them. The first round may move the edges by any amount, because the 2% margin
@@ -325,8 +332,8 @@ round must move each edge by less than 0.2%, with both rounds' designs taken on
 the second extraction's wiring, or the trim stops because the wiring has not
 settled. It also stops where a padding would go negative, or where a padding or
 unit falls outside what its primitive can draw (the checks that the sizes file
-is written with). The figures of the trim will be added here once lo_core has a
-layout.
+is written with). The runs on the drawn lo_core are in the section The layout
+and its extraction, subsection Trim and calibration on the extraction.
 
 The pair, the bias and the tail
 -------------------------------
@@ -905,6 +912,296 @@ headroom at ss.
 
 The tail runs 3 to 8% under the 1 mA of its ratio, because the mirror's output
 sits at a lower drain voltage than its diode.
+
+The layout and its extraction
+-----------------------------
+
+lo_core is drawn by mostrix/lo/layout.py from the primitives alone, at the
+sizes of the sizes file (``make build/gds/lo_core.gds``, 307.6 x 208.0 um).
+transformer_lo sits above it with its leads on lo_core's top edge and
+transformer_buf, flipped, below it with its leads on the bottom edge, both on
+lo_core's axis, so every port of the tank lies under the lead that it meets.
+The pair sits on the axis under the leads, the four tail segments under the
+pair, and p1's bank, padding and coupling cap on the left with s1's bank and
+padding below them. The right half is the mirror image with p2 and s2. sct
+joins its lead to a pad of its own mirror image under the leads and runs down
+the axis to the two VB caps, so that the gates see it alike. Below the tank a
+bundle carries vss, vcore and the five bits across, and three rows hold the
+replica and bias mirrors, the buffer's tail mirror and bias resistors, and
+the buffer pair with its tuning caps against transformer_buf's leads. Every
+primitive keeps its own guard ring. ``signoff run signoff/lo_sky130.toml``
+passes drc, lvs and pex on it, and every row below is judged on its
+extraction with both transformers' models at its ports.
+
+Extraction and simulation time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The extracted lo_core has 288 MOS devices (272 active fingers and 16 dummies),
+385 devices in all and 362 wiring capacitors. The first extracted tran, the
+bench of 80 ns at a 2 ps step at tt, took 3 minutes for each code on one core
+of the 8-core machine, about 2.3 s per simulated ns, where the schematic takes
+0.4 s. The transient was then cut to 40 ns, which leaves the 20 periods of
+the measuring window 27 ns after a start-up of at most 10 ns: on the schematic
+at ss this moved f_high from 2.0402 to 2.0347 GHz (0.27%) and f_low at ff by
+0.24%. A 5 ps step instead of 2 ps took the run at ss from 155 to 72 s for
+both codes (0.89 s per simulated ns) and moved the figures by at most 0.02% in
+frequency and 0.17 points of h3h1. The first whole ``signoff run
+signoff/lo_sky130.toml`` on two pinned cores (``taskset -c 0,1``, 40 ns at a
+2 ps step) took 26.1 minutes, 20.1 of them the faults. With the 5 ps step it
+takes 15.2 minutes, 12.6 of them the three faults and their clean run (the
+run of the committed sizes, before the record of the wiring below).
+
+Tank routes
+~~~~~~~~~~~
+
+Every route of p1, p2, s1 and s2 from lo_core's port to its devices is written
+beside the GDS (build/gds/lo_core.routes.json) as the bars that the generator
+draws, each with the share of the net's current it carries (1 on the trunk,
+the bank's, the padding's, the coupling cap's or the pair's share by
+capacitance on a branch). The filament solution gives their partial
+inductance and resistance (mostrix/models/routes.py), which the routed
+transformer model puts in series with the windings' terminals, so that the
+model's ports are lo_core's (the Transformer document, section Routes in
+lo_core). ``.venv/bin/python -m mostrix.models.transformer transformer_lo
+--routes build/gds/lo_core.routes.json --report`` prints:
+
+.. list-table:: Routes of lo_core at f0 (1.9 GHz) and 3 f0
+   :header-rows: 1
+
+   * - route
+     - L at f0 (nH)
+     - R at f0 (ohm)
+     - L at 3 f0 (nH)
+   * - p1, p2 each
+     - 0.0106
+     - 0.149
+     - 0.0106
+   * - s1, s2 each
+     - 0.0531
+     - 0.494
+     - 0.0529
+   * - p1 out and p2 back
+     - 0.0200
+     -
+     - 0.0199
+   * - s1 out and s2 back
+     - 0.0884
+     -
+     - 0.0879
+
+The drain loop adds 0.79% of Lp and the gate loop 0.71% of Ls.
+Two routes are left out of the models. The buffer's drain routes from lo_core's
+bd1 and bd2 pads to the buffer pair (a 6 um met5 trunk and a 3 um met4 stub)
+have 0.0236 nH each and 0.047 nH as a loop, 1.0% of transformer_buf's 4.47 nH
+primary, by the same solution on their drawn bars. The sct route carries only
+the common mode and is not a tank route.
+
+``make study-routes`` runs the tran bench on the extraction with the routed
+model and with the plain one at every corner and code, and solves f2/f1 on the
+schematic's branches both ways (mostrix/lo/post.py). The routes lower the
+transient's frequency by 0.22 to 0.36% and f2/f1 by 0.24 to 0.26%, and they
+move h3h1 by -1.2 to +1.0 points. The design review of the plan expected -1.1%
+on f2/f1 from two 50 um drain routes; the drawn drain loop is 0.020 nH against
+the 0.046 to 0.057 nH it assumed, because each drain lead lands beside the
+pair's connector.
+
+.. list-table:: The extracted tran without and with the routes (``make study-routes``)
+   :header-rows: 1
+
+   * - corner, code
+     - f2/f1 plain, routed
+     - f (GHz) plain, routed
+     - h3h1 (%) plain, routed
+   * - tt, every unit on
+     - 3.0335, 3.0261
+     - 1.6950, 1.6906
+     - 59.21, 59.17
+   * - tt, every unit off
+     - 3.0607, 3.0530
+     - 2.1123, 2.1077
+     - 51.62, 51.94
+   * - ss, every unit on
+     - 2.9977, 2.9906
+     - 1.6070, 1.6013
+     - 53.67, 52.46
+   * - ss, every unit off
+     - 3.0132, 3.0058
+     - 2.0467, 2.0410
+     - 50.85, 50.87
+   * - ff, every unit on
+     - 3.0770, 3.0694
+     - 1.7685, 1.7642
+     - 55.69, 56.67
+   * - ff, every unit off
+     - 3.1156, 3.1076
+     - 2.1624, 2.1577
+     - 51.14, 51.29
+
+f2/f1 here is the tank solver's on the schematic's devices and padding without
+the wiring, so only its change with the routes is meant; the trim holds f2/f1
+at 3 with the wiring in.
+
+Trim and calibration on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first trim on the drawn lo_core found 121.7 fF of wiring to ground on p1
+and 103.0 fF on s1, 21.0 fF between s1 and s2, about 5 fF between each drain and
+each gate, and 135 to 137 fF on the inner nodes of each bank. Its first round
+moved f_high at ss by +7.8% and f_low at ff by +5.9% on the tank solver, and the
+paddings fell from 302.1 and 339.67 fF to 184.9 and 211.6 fF. That run stopped
+at its second round, which moved both edges by 0.31 to 0.39%. Magic books the
+top plate's overlap of the bottom plate as wiring beside every MIM device, about
+0.1 fF per um2 (mim_cap's extraction has 4.76 fF beside the device of its
+6.92 um square), so the smaller paddings and units took 7.4 fF off p1 and 8.1 fF
+off s1. The trim now takes that overlap off the extraction at the drawn sizes
+and puts it back at the sizes it tries, and the next run settled, with a second
+round of -0.006% and +0.026%.
+
+The trim holds the tank solver's edges that the schematic's calibration set
+(f_high 1.9933 GHz at ss, f_low 1.7536 GHz at ff). On the extraction the
+transients then gave 1.9929 GHz at ss, 0.35% under row f_high, and 1.7595 GHz at
+ff. Against the solver, the extracted transient lies 2.3% lower at ss with every
+unit off than the schematic's did, and 0.3% lower at ff with every unit on. The
+extraction's own devices draw 14% more drain area than the schematic's formula
+on the pair and on the bank switches, which weighs most when the units are off,
+and the routes take another 0.3%. ``make study-calibrate`` runs those two
+transients and moves the solver's edges by their miss of the band's aims (2.04
+and 1.764 GHz), as the study's calibration does on the schematic, to 2.0410 and
+1.7585 GHz. ``make study-trim EDGES="2.0410 1.7585"`` then trimmed the band
+again, with rounds of +2.45% and +0.27%, then -0.013% and +0.025%. Two last
+runs with the plate overlap taken by area gave -0.002% and -0.036%, and +0.012%
+and +0.006%, in their second rounds; the last also wrote the wiring of the
+committed layout into mostrix/lo/wiring.txt, on which tests/test_lo_band.py
+holds f2/f1 within 3% of 3 at every code (2.962 to 3.044). The committed sizes
+have paddings of 150.23 and 167.13 fF and units of 19.36 and 23.77 fF
+(primary, secondary). The extracted transients land
+on 2.0410 and 1.7642 GHz, within 0.05% of the aims (``make study-calibrate``).
+
+Note that the extraction's plate overlap is Magic's rule, 84 aF/um2 of met4
+over met3, where the capm between the plates shields most of that field in the
+real device. If the kit's MIM model already holds it, the extraction and the
+trim overstate each MIM by about 5%, which would put the band about 1% higher
+on silicon than signoff shows.
+
+Figures on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Every row at both edge codes on lo_core's extraction, from ``signoff run signoff/lo_sky130.toml``
+   :header-rows: 1
+
+   * - corner, code
+     - f (GHz)
+     - h3h1
+     - hrr
+     - out_h3
+     - power
+     - startup
+     - vmax
+     - loop phase at f, at 3 f
+   * - tt, every unit on
+     - 1.6906
+     - 59.2%
+     - 30.2 dB
+     - 226 mV
+     - 8.84 mW
+     - 7.72 ns
+     - 1.81 V
+     - -7.0, -190.1 deg
+   * - tt, every unit off
+     - 2.1077
+     - 51.9%
+     - 24.5 dB
+     - 164 mV
+     - 8.53 mW
+     - 5.05 ns
+     - 1.70 V
+     - -8.3, -195.9 deg
+   * - ss, every unit on
+     - 1.6013
+     - 52.5%
+     - 27.3 dB
+     - 96 mV
+     - 7.37 mW
+     - 9.83 ns
+     - 1.71 V
+     - -8.3, -191.6 deg
+   * - ss, every unit off
+     - 2.0410
+     - 50.9%
+     - 22.7 dB
+     - 108 mV
+     - 7.36 mW
+     - 5.40 ns
+     - 1.53 V
+     - -9.2, -200.9 deg
+   * - ff, every unit on
+     - 1.7642
+     - 56.7%
+     - 33.9 dB
+     - 408 mV
+     - 10.51 mW
+     - 6.68 ns
+     - 1.90 V
+     - -6.9, -186.0 deg
+   * - ff, every unit off
+     - 2.1577
+     - 51.3%
+     - 27.8 dB
+     - 260 mV
+     - 9.65 mW
+     - 4.75 ns
+     - 2.32 V
+     - -7.9, -188.7 deg
+
+Every row holds on the extraction. f_high at ss lies 2.05% over 2.00 GHz
+(2.01% on the schematic) and f_low at ff 1.99% under 1.80 GHz (2.03%), h3h1 is
+at least 50.9% (52.7%), hrr at least 22.7 dB (23.9 dB), the power at most
+10.51 mW (10.39 mW) and the start-up at most 9.83 ns (10.31 ns). The loop phase
+lies between -9.2 and -6.9 degrees at f and between -200.9 and -186.0 degrees at
+3 f. The loop gain's peak lies 0.10 to 1.62% above the transient's frequency,
+most at ss with every unit off (2.074 against 2.041 GHz). Two stretch rows are
+missed as on the schematic: out_h3 gives 96 mV at ss with every unit on
+(100 mV asked) and vmax 2.32 V at ff with every unit off (1.98 V asked).
+
+Checks against a second method
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+sct's capacitance by hand (``make study-lumped``, mostrix/lo/post.py): the two
+VB caps' top plates by the kit's rules for met4 over met3 (84.03 aF/um2 of
+overlap and 70.52 aF/um of edge, 92.3 fF), the met4 bar that joins the lead pads
+and runs down the axis by met4's area and perimeter to the substrate (15.4 fF),
+and the two met5 pads (3.2 fF) give 111.0 fF against the extraction's 124.2 fF,
+10.7% under, inside the 15% asked. What the hand figure leaves out is where the
+bar crosses other nets, such as the 5.1 fF to each of s1 and s2 under their
+pads. The same rules give 5.42 fF of plate overlap for mim_cap against the
+4.76 fF that its extraction books, 14% over.
+
+The extracted tran at tt with every unit on against the schematic with the
+extraction's tank-net wiring lumped at lo_core's ports (p1, p2, s1 and s2 to
+ground, and the couplings between them): 1.6906 against 1.6876 GHz, 0.18%
+apart, inside the 1% asked, but h3h1 59.2% against 66.0%, 6.8 points apart
+against the 2 asked, so this check is listed as a miss. The lumped schematic
+leaves out the wiring of every inner net. The tail's alone, 94 fF of which
+66 fF go to the drains, brings h3h1 down by 2.0 points when it is put inside the
+schematic, and the bank nodes' 135 fF a bank and the buffer's nets are the rest
+of that method's blind spot. The same runs took 38 s on the extraction and 16 s
+on the schematic for 40 ns.
+
+Balance of the tank
+~~~~~~~~~~~~~~~~~~~
+
+``make check-symmetry`` extracts lo_core and holds each coupling of p1 against
+p2's mirror coupling, and of s1 against s2's, within 2% (mostrix/lo/symmetry.py).
+Nets of the right half are named as the left's mirror (bg2 for bg1, xcp2_x0 for
+xcp1_x0), and nets that Magic names by their place are paired with the net at
+the same height nearest their mirror image. Every row holds within 0.5% but
+one: s1 and s2 couple 5.32 and 5.58 fF to the tail, 4.75% apart, which the
+check lists as a miss and signoff/pending records. The pair is symmetric about
+its own x axis with the gates exchanged, not about the y axis that mirrors
+lo_core's halves, and a gate trunk narrowed over the pair, the right tail
+segments mirrored, the source connectors run over the pair's whole height and
+the gate landings mirrored about the pair's axis took the difference from 5.9%
+to 4.75%.
 
 Faults
 ------

@@ -1,21 +1,22 @@
 import pytest
 
 from mostrix.kits import get_kit
-from mostrix.lo import sizes, sizing, spice, study
+from mostrix.lo import sizes, sizing, spice, study, trim
 
 RATIO_TOLERANCE = 0.03
 
 
 @pytest.fixture(scope="module")
 def table(tmp_path_factory):
-    """f2 over the loop's zero-phase frequency at every code and corner of the committed design."""
+    """f2 over the loop's zero-phase frequency at every code and corner of the committed design, with the
+    wiring of its extracted layout that the trim recorded."""
     kit = get_kit("sky130")
     design = sizing.design_from(sizes.read())
     corners = spice.corners()
     work = tmp_path_factory.mktemp("band")
     models = {name: study.model_of(kit, design.geometry(), corner["res"]) for name, corner in corners.items()}
     found = {name: study.corner_devices(kit, corner, design, work / name) for name, corner in corners.items()}
-    return study.ratio_table(models, design, found)
+    return study.ratio_table(models, design, found, branches=trim.tank_branches(trim.read_record()))
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

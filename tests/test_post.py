@@ -83,3 +83,17 @@ def test_the_lumped_deck_adds_each_tank_net_and_coupling():
     assert deck.index("Cwire_p1") < deck.index(".control")
     with pytest.raises(post.PostError, match="s2"):
         post.lumped_lines(SimpleNamespace(ground={"p1": 1e-13, "p2": 1e-13, "s1": 2e-13}, coupling={}))
+
+
+def test_sct_by_hand_adds_the_plates_the_bar_and_the_pads(tmp_path):
+    kit = get_kit("sky130")
+    netlist = tmp_path / "lo_core.spice"
+    netlist.write_text(".subckt lo_core sct vss\nCw0 sct vss 100f\nCw1 vss p1 5f\n.ends\n")
+    found = post.sct_by_hand(kit, tmp_path / "run", netlist)
+    assert found["extracted"] == pytest.approx(100e-15, rel=1e-12, abs=0)
+    assert found["hand"] == pytest.approx(found["plates"] + found["wires"] + found["pads"], rel=1e-12, abs=0)
+
+    # two VB plates of 21.82 um by the kit's met4-over-met3 overlap and edge, 84.03 aF/um2 and 70.52 aF/um
+    side = 21.82
+    assert found["plates"] == pytest.approx(2 * (84.03e-18 * side ** 2 + 70.52e-18 * 4 * side), rel=0.01, abs=0)
+    assert 5e-15 < found["wires"] < 30e-15 and 1e-15 < found["pads"] < 10e-15

@@ -321,3 +321,42 @@ def test_plate_wiring_held_fixed_does_not_settle_a_large_trim(kit, committed):
         trim.trim(layout(found, gates=100 * FF), design, models, found, kit, fringe=0.0)
     trimmed, record = trim.trim(layout(found, gates=100 * FF), design, models, found, kit)
     assert all(abs(move) < trim.EDGE_LIMIT for move in record["rounds"][1]["moves"].values())
+
+
+# the committed layout's wiring record
+
+def test_wiring_record_round_trip(tmp_path):
+    found = trim.wiring(Path(__file__).resolve().parent / "cases" / "trim" / "lo_core.spice")
+    path = tmp_path / "wiring.txt"
+    trim.write_record(found, path)
+    back = trim.read_record(path)
+    for kind in ("ground", "coupling", "inner"):
+        ours, theirs = getattr(found, kind), getattr(back, kind)
+        assert set(ours) == set(theirs)
+        for key in ours:
+            assert theirs[key] == pytest.approx(ours[key], rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ground p1", "ground q1", "not a ground, coupling or inner line"),
+    ("ground p1 ", "ground p1 x", "does not end in a capacitance"),
+    ("# generated", "# written", "does not begin with"),
+])
+def test_wiring_record_refuses_a_garbled_file(tmp_path, old, new, message):
+    path = tmp_path / "wiring.txt"
+    trim.write_record(trim.wiring(Path(__file__).resolve().parent / "cases" / "trim" / "lo_core.spice"), path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(trim.TrimError, match=message):
+        trim.read_record(path)
+
+
+def test_wiring_record_refuses_a_missing_net_or_file(tmp_path):
+    path = tmp_path / "wiring.txt"
+    trim.write_record(trim.wiring(Path(__file__).resolve().parent / "cases" / "trim" / "lo_core.spice"), path)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("inner xcs2_x3")) + "\n")
+    with pytest.raises(trim.TrimError, match="xcs2_x3"):
+        trim.read_record(path)
+    with pytest.raises(trim.TrimError, match="No such file"):
+        trim.read_record(tmp_path / "absent.txt")

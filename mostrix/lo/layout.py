@@ -573,6 +573,14 @@ class Channel:
             self.core.rect("met3", left, y - TRACK / 2, right, y + TRACK / 2)
 
 
+def _row(core, parts, row, top):
+    """Places (key, primitive, x) side by side, centred on one line under TOP; returns the row's bottom."""
+    height = max(item[0].dbbox().height() for _, item, _ in row)
+    for key, item, x in row:
+        parts[key] = core.place(*item, x, top - height / 2 - item[0].dbbox().center().y)
+    return top - height
+
+
 def _lower(core, lib, design, values, tank, edges, buf_ends):
     kit = core.kit
     span = edges["span"]
@@ -604,22 +612,12 @@ def _lower(core, lib, design, values, tank, edges, buf_ends):
     bottom = min(y0 for y0, _ in lines.values())
     channel_a = Channel(core, bottom, ["rs", "vrep", "bsrc"])
     row = [("replica_r", rep_r, -70.0), ("replica", rep, -35.0), ("source", source, 30.0), ("split", split, 62.0)]
-    top = channel_a.bottom
-    height = max(item[0].dbbox().height() for _, item, _ in row)
-    for key, item, x in row:
-        box = item[0].dbbox()
-        parts[key] = core.place(*item, x, top - height / 2 - box.center().y)
-    row_bottom = top - height
+    row_bottom = _row(core, parts, row, channel_a.bottom)
 
     # row 2: buffer tail mirror, gate and divider resistors
     channel_b = Channel(core, row_bottom, ["vbuf", "ibias", "bbias"])
     row = [("buffer_tail", tail, -62.0), ("gate_r1", gate_r, -18.0), ("gate_r2", gate_r, 18.0), ("divider_top", upper, 45.0), ("divider_bottom", lower, 70.0)]
-    top = channel_b.bottom
-    height = max(item[0].dbbox().height() for _, item, _ in row)
-    for key, item, x in row:
-        box = item[0].dbbox()
-        parts[key] = core.place(*item, x, top - height / 2 - box.center().y)
-    row_bottom = top - height
+    row_bottom = _row(core, parts, row, channel_b.bottom)
 
     # row 3: the buffer pair with its tuning caps, the pads on the bottom edge
     channel_c = Channel(core, row_bottom, ["btail", "bg", "vss"])

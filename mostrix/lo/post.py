@@ -174,6 +174,38 @@ def calibrated_edges(kit, work, planned, netlist=EXTRACTED):
     return found, (planned[0] * study.TOP / found[0], planned[1] * study.BOTTOM / found[1])
 
 
+def sct_by_hand(kit, run_dir, netlist=EXTRACTED):
+    """sct's capacitance from its drawn shapes and the kit's rules, against the extraction's (both in F).
+
+    sct is the VB caps' top plates, the met4 bar that joins both lead pads under the leads and
+    runs down the axis to the plates, and the two met5 pads. The plates couple to their own
+    bottom plates as Magic books it (overlap and edge of met4 over met3), the bar and the pads
+    to the substrate by area and perimeter. Crossings of other nets are left out.
+    """
+    import klayout.db as db
+
+    from mostrix.kits import sky130
+    from mostrix.lo import layout as lo_layout, sizes
+    from mostrix.lo.symmetry import read
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core, tank = lo_layout.draw(kit, layout, sizes.read(), run_dir)
+    rules = kit.extract_rules(metals={metal: sky130.WIRE_METALS[metal] for metal in ("met3", "met4", "met5")})
+    area = {metal: rules["area"][metal] * 1e-18 for metal in ("met4", "met5")}
+    edge = {metal: rules["perimeter"][metal] * 1e-18 for metal in ("met4", "met5")}
+    overlap, side = rules["overlap"][("met4", "met3")] * 1e-18, rules["sideoverlap"][("met4", "met3")] * 1e-18
+    plates = sum(overlap * box.width() * box.height() + side * 2 * (box.width() + box.height()) for box in (found["vb_cap"].pin("c1") for _, found in tank["sides"]))
+    left, right = core.pins["sct"][1][0], core.pins["sct"][1][2]
+    bar = (2 * right, lo_layout.SCT_JOIN[1] - lo_layout.SCT_JOIN[0])
+    down = (2 * lo_layout.SCT_HALF, lo_layout.SCT_JOIN[1] - tank["sct_bottom"])
+    wires = sum(area["met4"] * width * length + edge["met4"] * 2 * (width + length) for width, length in (bar, down))
+    pad = (right - left, lo_layout.PAD_DEPTH)
+    pads = 2 * (area["met5"] * pad[0] * pad[1] + edge["met5"] * 2 * sum(pad))
+    extracted = sum(value for nets, value in read(netlist).items() if "sct" in nets)
+    return {"plates": plates, "wires": wires, "pads": pads, "hand": plates + wires + pads, "extracted": extracted}
+
+
 def main(argv=None):
     import argparse
     import sys
@@ -183,12 +215,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mostrix.lo.post")
     parser.add_argument("--work", default="build/study/post")
     parser.add_argument("--routes", action="store_true", help="the tran bench with and without the routes at every corner and code")
+    parser.add_argument("--hand", action="store_true", help="sct's capacitance by hand from its drawn shapes against the extraction")
     parser.add_argument("--calibrate", nargs=2, type=float, metavar=("HIGH", "LOW"),
                         help="the edges (GHz) that the last trim held; prints them moved by the extracted transients' miss")
     args = parser.parse_args(argv)
     kit = get_kit("sky130")
     work = Path(args.work).resolve()
     try:
+        if args.hand:
+            found = sct_by_hand(kit, work / "hand")
+            print(" ".join(f"{key} {value * 1e15:.1f} fF" for key, value in found.items()))
+            print(f"hand against extraction: {100 * (found['hand'] / found['extracted'] - 1):+.1f}%")
+            return 0
         if args.calibrate:
             found, edges = calibrated_edges(kit, work, (args.calibrate[0] * 1e9, args.calibrate[1] * 1e9))
             print(f"extracted tran: f_high at ss {found[0] / 1e9:.4f} GHz, f_low at ff {found[1] / 1e9:.4f} GHz, "

@@ -211,13 +211,13 @@ def plan_band(kit, model, design, found, top=TOP, bottom=BOTTOM, ratios=(HARMONI
     return plan, wanted
 
 
-def ratio_table(model_by_corner, design, found, corners=("tt", "ss", "ff")):
-    """{(corner, code): evaluate(...)} over every code of the bank."""
+def ratio_table(model_by_corner, design, found, corners=("tt", "ss", "ff"), branches=None):
+    """{(corner, code): evaluate(...)} over every code of the bank; BRANCHES as trim_band takes them."""
+    branches = tank_branches if branches is None else branches
     table = {}
     for corner in corners:
         for code in range(CODES):
-            branches = fixed_branches(found[corner]) + bank_branches(found[corner], design, code)
-            table[(corner, code)] = evaluate(model_by_corner[corner], branches)
+            table[(corner, code)] = evaluate(model_by_corner[corner], branches(found[corner], design, code))
     return table
 
 

@@ -34,18 +34,23 @@ The flow needs these tools on PATH, with the SKY130 kit under `$PDK_ROOT` (defau
 and `signoff run signoff/lo_sky130.toml` and fails when either fails. Only a last line of
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which CI prints on every run. The oscillator's configuration ends OPEN for
-now, because its layout and three of its benches (kick, mc and pn) are not built yet.
+now, because three of its benches (kick, mc and pn) and the layout of lo_top are not built yet.
+It judges every row on lo_core's extraction, with both transformers' models at lo_core's ports.
 
 ## The oscillator
 
 The oscillator core and its buffer are sized in code by a study that writes every device size into
-`mostrix/lo/sizes.spice`, which the lo_core schematic includes. The study runs outside CI:
+`mostrix/lo/sizes.spice`, which the lo_core schematic includes and its layout reads. The study runs outside CI:
 
     make study          # the whole study: candidates, tail, band, then the buffer; rewrites the sizes file
     make study-buffer   # 28 minutes on 8 cores: the buffer on the committed core, then the band again with its load
     make study-band     # 8 minutes on 8 cores: the band and the buffer's tuning again on the committed choices
     make study-report   # the runs behind the sizing document's tables for the committed sizes
     make study-trim     # the band trimmed on the extracted lo_core, which it redraws and extracts once more
+    make study-calibrate EDGES="2.0410 1.7585"   # the extracted transients at the band edges, and the edges for the next trim
+    make study-lumped   # sct's capacitance by hand, and the extracted tran against the schematic with the tank wiring lumped
+    make study-routes   # the extracted tran with and without lo_core's routes in the model
+    make check-symmetry # the extracted tank's balance, p1 against p2 and s1 against s2 (in make test)
 
 The document Sizing of the oscillator core, in doc/, tells the study and gives its figures.
 
