@@ -1206,15 +1206,17 @@ to 4.75%.
 Faults
 ------
 
-Three faults of lo_sky130 are planted by signoff in every run.
+Three faults of lo_sky130 are planted by signoff in every run, each a patch of
+the sizes file that the schematic includes and the layout reads, so each build
+redraws lo_core and every fault is judged on its extraction.
 tail_resistor_halved shortens each tail segment from 4.5 to 1.61 um, which
-halves the tail. bank_unit_missized draws bit 4 of the secondary's bank on s1
-at the size of bit 0. buffer_cap_detuned sizes the buffer's primary tuning
-MIM for the fundamental instead of the third harmonic, nine times its
-capacitance. All three are caught in ``signoff run signoff/lo_sky130.toml``.
-Their rows at every corner, from ``make study-report``:
+halves the tail. bank_unit_missized sizes bit 4 of both secondary banks as bit
+0, MIM and switch. buffer_cap_detuned sizes the buffer's primary tuning MIM for
+the fundamental instead of the third harmonic, nine times its capacitance. All
+three are caught in ``signoff run signoff/lo_sky130.toml`` (the run of 15.2
+minutes above, on the extraction):
 
-.. list-table:: Faults at every corner
+.. list-table:: Faults at every corner, on the extraction
    :header-rows: 1
 
    * - corner
@@ -1222,22 +1224,23 @@ Their rows at every corner, from ``make study-report``:
      - missized unit: f_low (1.80 GHz limit)
      - detuned buffer cap: hrr, least of both codes (14 dB limit)
    * - tt
-     - 13.42 mW (caught by 1.42 mW)
-     - 1.793 GHz
-     - -3.52 dB (caught)
+     - 13.54 mW (caught by 1.54 mW)
+     - 1.952 GHz (caught)
+     - -3.79 dB (caught)
    * - ss
-     - 11.56 mW (missed by 0.44 mW)
-     - 1.693 GHz
-     - -4.65 dB (caught)
+     - 11.58 mW (missed by 0.42 mW)
+     - 1.863 GHz (caught)
+     - -4.96 dB (caught)
    * - ff
-     - 14.79 mW (caught by 2.79 mW)
-     - 1.882 GHz (caught by 0.082 GHz)
-     - -0.67 dB (caught)
+     - 15.00 mW (caught by 3.00 mW)
+     - 2.024 GHz (caught)
+     - -0.32 dB (caught)
 
-With the buffer in, the halved tail lifts the block past 12 mW at tt and ff,
-and falls 0.44 mW short at ss, where the core draws least. The plan no longer
-asks for a catch at every corner, because the buffer would need 0.44 mW more
-at ss for the fault's sake alone; the margin is reported here instead. The
-missized unit is caught at ff, where it lifts f_low 0.082 GHz past the limit;
-at tt and ss the band's lower end has room enough to stay inside it. The
-detuned buffer cap takes hrr below 3 dB at every corner and code.
+The halved tail lifts the block past 12 mW at tt and ff and falls 0.42 mW short
+at ss, where the core draws least. The plan no longer asks for a catch at every
+corner, because the buffer would need that much more power at ss for the
+fault's sake alone; the margin is reported here instead. With bit 4 of both
+secondary banks missized, f_low lies 3.5 to 12.5% above its limit at every
+corner. On the schematic, before the layout, the fault missized s1's bank
+alone and was caught at ff only (1.882 GHz). The detuned buffer cap takes hrr
+below 3 dB at every corner and code.
