@@ -22,15 +22,8 @@ PORTS = ("p1", "p2", "s1", "s2", "sct", "vcore", "vbuf", "vss", "ibias", "band0"
 # port pads under the transformers' lead ends
 PAD_DEPTH = 6.0
 
-# clearances between primitives and between nets of one metal
+# clearance between primitives, and the bank bits' buses
 GAP = 1.0
-SPACE = 0.5
-MET5_SPACE = 1.6
-
-# widths of the wires
-STUB = 3.0
-SIGNAL = 0.5
-SUPPLY = 2.0
 BUS = 0.5
 BUS_PITCH = 1.2
 
@@ -124,11 +117,10 @@ class Core:
 
 
 def lead_ends(kit, geometry, name):
-    """{terminal: (left, right)} of the transformer's leads on its bottom edge, and the edge's y."""
+    """{terminal: (left, right)} of the transformer's leads on its bottom edge."""
     scratch = db.Layout()
     scratch.dbu = 0.001
     cell, _ = transformer.draw(kit, scratch, name, **geometry)
-    bottom = cell.dbbox().bottom
     ends = {}
     for terminal, (_, box) in take_pins(kit, cell).items():
         if box.center().y < 0:
@@ -312,7 +304,6 @@ def _tank(core, lib, design, values, lo_ends):
     # tail resistors under the pair, tops joined on met2 to the pair's source connectors
     tail_box = tail[0].dbbox()
     pitch = tail_box.width() + GAP
-    y_tail = connectors[0].bottom - TAIL_GAP - tail_box.top
     y_tail = part.box.bottom - TAIL_GAP - tail_box.top
     tails = [core.place(*tail, kit.snap((index - 1.5) * pitch), y_tail, flip_x=index >= sizing.TAIL_SEGMENTS / 2) for index in range(sizing.TAIL_SEGMENTS)]
     for which, net in (("n", "tail"), ("p", "vss")):
@@ -560,7 +551,7 @@ class Channel:
         core.canvas.via("met3", "met4", cx - half, y - TRACK / 2, cx + half, y + TRACK / 2)
         self.spans[net].append((cx - half, cx + half))
 
-    def reach(self, net, x, to_left=True):
+    def reach(self, net, x):
         """The track runs on to x (a port or a column)."""
         self.spans[net].append((x, x))
 

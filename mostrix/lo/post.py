@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from mostrix.lo import spice, study, trim
+from mostrix.lo import sizes, spice, study, trim
 from mostrix.measure import MeasureError, measure_table
 
 EXTRACTED = study.ROOT / "build/extracted/lo_core.spice"
@@ -35,7 +35,7 @@ def _without_core(body):
 
 def extracted_deck(kit, corner, code, netlist=EXTRACTED, models=(ROUTED, BUFFER_MODEL)):
     """The tran bench at a corner and code on the extracted lo_core, inner probes renamed as the flat netlist names them."""
-    deck = study.bench_deck(kit, corner, "tran", study.sizes.PATH, list(models), code)
+    deck = study.bench_deck(kit, corner, "tran", sizes.PATH, list(models), code)
     deck = _without_core(deck)
     deck = re.sub(r"xdut\.(\w+)\.(\w+)", r"xdut.\1_\2", deck)
     head, found, tail = deck.rpartition("\n.end\n")
@@ -58,7 +58,7 @@ def lumped_lines(wiring):
 
 def lumped_deck(kit, corner, code, wiring, models=(ROUTED, BUFFER_MODEL)):
     """The tran bench on the schematic with the tank nets' wiring added as lumped capacitors."""
-    deck = study.bench_deck(kit, corner, "tran", study.sizes.PATH, list(models), code)
+    deck = study.bench_deck(kit, corner, "tran", sizes.PATH, list(models), code)
     marker = ".control"
     if marker not in deck:
         raise PostError("the tran bench has no .control block")
@@ -141,7 +141,7 @@ ROUTES = study.ROOT / "build/gds/lo_core.routes.json"
 
 def route_effect(kit, work, netlist=EXTRACTED, routes_path=ROUTES):
     """The extracted tran with and without the routes in the model at every corner and code, and f2/f1 of the tank solver both ways."""
-    from mostrix.lo import sizes, sizing
+    from mostrix.lo import sizing
     from mostrix.models import routes as route_model
 
     design = sizing.design_from(sizes.read())
@@ -185,7 +185,7 @@ def sct_by_hand(kit, run_dir, netlist=EXTRACTED):
     import klayout.db as db
 
     from mostrix.kits import sky130
-    from mostrix.lo import layout as lo_layout, sizes
+    from mostrix.lo import layout as lo_layout
     from mostrix.lo.symmetry import read
 
     layout = db.Layout()
