@@ -1157,8 +1157,9 @@ Every row holds on the extraction. f_high at ss lies 2.05% over 2.00 GHz
 (2.01% on the schematic) and f_low at ff 1.99% under 1.80 GHz (2.03%), h3h1 is
 at least 50.9% (52.7%), hrr at least 22.7 dB (23.9 dB), the power at most
 10.51 mW (10.39 mW) and the start-up at most 9.83 ns (10.31 ns). The loop phase
-lies between -9.2 and -6.9 degrees at f and between -200.9 and -186.0 degrees at
-3 f. The loop gain's peak lies 0.10 to 1.62% above the transient's frequency,
+lies between -9.2 and -6.9 degrees at f (-8.9 to -6.6 on the schematic, within
+the 20 degrees of row loop_f1) and between -200.9 and -186.0 degrees at 3 f
+(-192.5 to -179.7, against the -225 to -135 of row loop_f3). The loop gain's peak lies 0.10 to 1.62% above the transient's frequency,
 most at ss with every unit off (2.074 against 2.041 GHz). Two stretch rows are
 missed as on the schematic: out_h3 gives 96 mV at ss with every unit on
 (100 mV asked) and vmax 2.32 V at ff with every unit off (1.98 V asked).

@@ -856,7 +856,9 @@ For the sizing document, ``--report`` prints each route's L and R at f0 and
    p1/p2 loop  0.0614                       0.0612
    s1/s2 loop  0.0379                       0.0377
 
-That is the test case of tests/cases/routes, not lo_core's drawn routes.
+That is the test case of tests/cases/routes, not lo_core's drawn routes, whose
+figures are in the Sizing document, section Tank routes (0.020 nH on the drain
+loop and 0.088 nH on the gate loop at f0).
 
 Some parts of the routes are left out. Their coupling to the windings
 themselves is not in the model, because the routes file does not place the
