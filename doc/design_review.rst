@@ -320,8 +320,9 @@ review of the buffer and layout plan once the core was sized.
        first tran, 80 ns at a 2 ps step, took about 2.3 s per simulated ns
        on one core; the bench is now 40 ns at a 5 ps step, 0.9 s per
        simulated ns, and ``signoff run signoff/lo_sky130.toml`` takes
-       15.2 minutes on two pinned cores (the sizing document, section Extraction
-       and simulation time).
+       15.2 minutes on two pinned cores, and the whole ``.ci/run`` 19.3
+       minutes (the sizing document, section Extraction and simulation
+       time).
    * - 20
      - The trim's stop rule fired on the shift it exists to correct.
      - medium

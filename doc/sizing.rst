@@ -948,8 +948,10 @@ both codes (0.89 s per simulated ns) and moved the figures by at most 0.02% in
 frequency and 0.17 points of h3h1. The first whole ``signoff run
 signoff/lo_sky130.toml`` on two pinned cores (``taskset -c 0,1``, 40 ns at a
 2 ps step) took 26.1 minutes, 20.1 of them the faults. With the 5 ps step it
-takes 15.2 minutes, 12.6 of them the three faults and their clean run (the
-run of the committed sizes, before the record of the wiring below).
+takes 15.2 minutes in the work tree, 12.6 of them the three faults and their
+clean run. The whole ``.ci/run`` on a fresh clone, with an empty HOME on two
+pinned cores, takes 19.3 minutes: pytest 6.1 minutes, lo_sky130's rows 146 s
+and its faults 498 s.
 
 Tank routes
 ~~~~~~~~~~~
@@ -1075,7 +1077,8 @@ committed layout into mostrix/lo/wiring.txt, on which tests/test_lo_band.py
 holds f2/f1 within 3% of 3 at every code (2.962 to 3.044). The committed sizes
 have paddings of 150.23 and 167.13 fF and units of 19.36 and 23.77 fF
 (primary, secondary). The extracted transients land
-on 2.0410 and 1.7642 GHz, within 0.05% of the aims (``make study-calibrate``).
+on 2.0411 and 1.7647 GHz (``.ci/run`` on the committed sizes), within 0.05% of
+the aims.
 
 Note that the extraction's plate overlap is Magic's rule, 84 aF/um2 of met4
 over met3, where the capm between the plates shields most of that field in the
@@ -1086,7 +1089,7 @@ on silicon than signoff shows.
 Figures on the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Every row at both edge codes on lo_core's extraction, from ``signoff run signoff/lo_sky130.toml``
+.. list-table:: Every row at both edge codes on lo_core's extraction, from ``signoff run signoff/lo_sky130.toml`` in ``.ci/run`` on the committed sizes
    :header-rows: 1
 
    * - corner, code
@@ -1099,52 +1102,52 @@ Figures on the extraction
      - vmax
      - loop phase at f, at 3 f
    * - tt, every unit on
-     - 1.6906
-     - 59.2%
-     - 30.2 dB
+     - 1.6911
+     - 59.1%
+     - 30.3 dB
      - 226 mV
      - 8.84 mW
      - 7.72 ns
      - 1.81 V
-     - -7.0, -190.1 deg
+     - -7.0, -190.2 deg
    * - tt, every unit off
-     - 2.1077
+     - 2.1078
      - 51.9%
      - 24.5 dB
      - 164 mV
      - 8.53 mW
      - 5.05 ns
      - 1.70 V
-     - -8.3, -195.9 deg
+     - -8.3, -196.0 deg
    * - ss, every unit on
-     - 1.6013
-     - 52.5%
+     - 1.6018
+     - 52.4%
      - 27.3 dB
      - 96 mV
      - 7.37 mW
-     - 9.83 ns
+     - 9.82 ns
      - 1.71 V
-     - -8.3, -191.6 deg
+     - -8.3, -191.7 deg
    * - ss, every unit off
-     - 2.0410
+     - 2.0411
      - 50.9%
      - 22.7 dB
      - 108 mV
      - 7.36 mW
-     - 5.40 ns
+     - 5.39 ns
      - 1.53 V
      - -9.2, -200.9 deg
    * - ff, every unit on
-     - 1.7642
-     - 56.7%
+     - 1.7647
+     - 56.6%
      - 33.9 dB
-     - 408 mV
+     - 409 mV
      - 10.51 mW
      - 6.68 ns
      - 1.90 V
-     - -6.9, -186.0 deg
+     - -6.9, -186.1 deg
    * - ff, every unit off
-     - 2.1577
+     - 2.1579
      - 51.3%
      - 27.8 dB
      - 260 mV
@@ -1153,14 +1156,15 @@ Figures on the extraction
      - 2.32 V
      - -7.9, -188.7 deg
 
-Every row holds on the extraction. f_high at ss lies 2.05% over 2.00 GHz
-(2.01% on the schematic) and f_low at ff 1.99% under 1.80 GHz (2.03%), h3h1 is
+Every row holds on the extraction. f_high at ss lies 2.06% over 2.00 GHz
+(2.01% on the schematic) and f_low at ff 1.96% under 1.80 GHz (2.03%), h3h1 is
 at least 50.9% (52.7%), hrr at least 22.7 dB (23.9 dB), the power at most
-10.51 mW (10.39 mW) and the start-up at most 9.83 ns (10.31 ns). The loop phase
+10.51 mW (10.39 mW) and the start-up at most 9.82 ns (10.31 ns). The loop phase
 lies between -9.2 and -6.9 degrees at f (-8.9 to -6.6 on the schematic, within
-the 20 degrees of row loop_f1) and between -200.9 and -186.0 degrees at 3 f
-(-192.5 to -179.7, against the -225 to -135 of row loop_f3). The loop gain's peak lies 0.10 to 1.62% above the transient's frequency,
-most at ss with every unit off (2.074 against 2.041 GHz). Two stretch rows are
+the 20 degrees of row loop_f1) and between -200.9 and -186.1 degrees at 3 f
+(-192.5 to -179.7, against the -225 to -135 of row loop_f3). The loop gain's
+peak lies 0.10 to 1.62% above the transient's frequency, most at ss with every
+unit off (2.074 against 2.041 GHz). Two stretch rows are
 missed as on the schematic: out_h3 gives 96 mV at ss with every unit on
 (100 mV asked) and vmax 2.32 V at ff with every unit off (1.98 V asked).
 
@@ -1214,8 +1218,8 @@ tail_resistor_halved shortens each tail segment from 4.5 to 1.61 um, which
 halves the tail. bank_unit_missized sizes bit 4 of both secondary banks as bit
 0, MIM and switch. buffer_cap_detuned sizes the buffer's primary tuning MIM for
 the fundamental instead of the third harmonic, nine times its capacitance. All
-three are caught in ``signoff run signoff/lo_sky130.toml`` (the run of 15.2
-minutes above, on the extraction):
+three are caught in ``signoff run signoff/lo_sky130.toml`` (in ``.ci/run`` on the
+committed sizes, on the extraction):
 
 .. list-table:: Faults at every corner, on the extraction
    :header-rows: 1
@@ -1233,8 +1237,8 @@ minutes above, on the extraction):
      - 1.863 GHz (caught)
      - -4.96 dB (caught)
    * - ff
-     - 15.00 mW (caught by 3.00 mW)
-     - 2.024 GHz (caught)
+     - 14.99 mW (caught by 2.99 mW)
+     - 2.025 GHz (caught)
      - -0.32 dB (caught)
 
 The halved tail lifts the block past 12 mW at tt and ff and falls 0.42 mW short
