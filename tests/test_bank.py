@@ -1,6 +1,5 @@
 import re
 import subprocess
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -8,14 +7,8 @@ import pytest
 from mostrix import geometry
 from mostrix.build import build_cell
 from mostrix.cells import bank, mim_cap
-from mostrix.kits import get_kit
 from mostrix.layout import LayoutError
 from test_cells import labels
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 def every_label(path):

@@ -4,13 +4,7 @@ import pytest
 from mostrix import geometry
 from mostrix.build import build_cell
 from mostrix.cells import cross_pair, guard_ring, guarded, mirror
-from mostrix.kits import get_kit
 from mostrix.layout import LayoutError
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 def labels(path, cell):

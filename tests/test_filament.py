@@ -4,7 +4,6 @@ import klayout.db as db
 import numpy
 import pytest
 
-from mostrix.kits import get_kit
 from mostrix.models import filament
 from mostrix.models import transformer as model_module
 from mostrix.models.filament import FilamentError
@@ -12,11 +11,6 @@ from mostrix.models.filament import FilamentError
 F0 = 1.9e9
 HARMONIC = 5.7e9
 LOW = 1e3
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 @pytest.fixture(scope="module")

@@ -10,14 +10,8 @@ import klayout.db as db
 import pytest
 
 from mostrix.geometry import GeometryError, check_centroid, check_ring, main
-from mostrix.kits import get_kit
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 class Drawing:

@@ -1,13 +1,7 @@
 import klayout.db as db
 import pytest
 
-from mostrix.kits import get_kit
 from mostrix.layout import Canvas, LayoutError, accepted_draws, take_pins
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 def test_take_pins_returns_and_removes_every_pin(kit):

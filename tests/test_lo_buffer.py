@@ -5,9 +5,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from mostrix.kits import get_kit
 from mostrix.layout import LayoutError
-from mostrix.lo import buffer, sizes, sizing, spice, study
+from mostrix.lo import buffer, sizes, sizing, study
 from mostrix.lo.tank import Tank, TankError
 from test_tank import Coupled
 
@@ -16,11 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # stand-in windings near transformer_buf's
 LP, LS, K = 4.5e-9, 4.4e-9, 0.43
 FUNDAMENTAL = 1.9e9
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 def corners(mim=(1.0, 1.1, 0.9), drain=20e-15):

@@ -3,17 +3,11 @@ import json
 import klayout.db as db
 import pytest
 
-from mostrix.kits import get_kit
 from mostrix.layout import LayoutError
 from mostrix.lo import layout as lo_layout
 from mostrix.lo import sizes, sizing
 
 PORTS = "p1 p2 s1 s2 sct vcore vbuf vss ibias band0 band1 band2 band3 band4 bd1 bd2 outp outn".split()
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 @pytest.fixture(scope="module")

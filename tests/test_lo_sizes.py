@@ -6,16 +6,10 @@ from pathlib import Path
 import pytest
 
 from mostrix.cells import transformer
-from mostrix.kits import get_kit
 from mostrix.layout import LayoutError
 from mostrix.lo import sizes, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 @pytest.fixture(scope="module")

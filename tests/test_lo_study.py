@@ -4,15 +4,9 @@ from pathlib import Path
 import pytest
 
 from mostrix.cells import poly_resistor
-from mostrix.kits import get_kit
 from mostrix.lo import sizing, spice, study
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 # corners and runs

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from mostrix.cells import mim_cap
-from mostrix.kits import KitError, get_kit
+from mostrix.kits import KitError
 from mostrix.layout import LayoutError
 from test_schematics import number, parse_subckt, run_netlister
 
@@ -20,11 +20,6 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # mim_cap by hand, 6.92 x 6.92 um: 47.886 um2 at 2.0 fF/um2, 27.68 um of edge at 0.15 fF/um
 # and 0.045 fF at the corners, so C = 95.773 + 4.152 + 0.045 = 99.97 fF
 HAND = 99.97
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 def draw(kit, directory, name, **sizes):

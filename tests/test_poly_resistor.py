@@ -9,7 +9,7 @@ import pytest
 
 from mostrix import geometry
 from mostrix.cells import poly_resistor
-from mostrix.kits import KitError, get_kit
+from mostrix.kits import KitError
 from mostrix.layout import LayoutError
 from test_schematics import netlist_lines, number, parse_subckt, run_netlister
 
@@ -22,11 +22,6 @@ DEVICE = {"high": "sky130_fd_pr__res_high_po", "xhigh": "sky130_fd_pr__res_xhigh
 # weff = 2.85 - 0.001 = 2.849 um. Body: 325 ohm/sq x (3.13 + 0.247) / 2.849 = 385.23 ohm.
 # Head: 345.83 ohm/sq / (2.849 + 0.156) um = 115.09 ohm. R = 2 x (385.23 + 115.09) = 1000.6 ohm.
 HAND = {"width": 2.85, "length": 3.13, "segments": 2, "ohm": 1000.6}
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 def library():

@@ -8,7 +8,6 @@ import klayout.db as db
 import numpy
 import pytest
 
-from mostrix.kits import get_kit
 from mostrix.models import routes
 from mostrix.models import transformer as model_module
 from mostrix.models.routes import RoutesError
@@ -19,11 +18,6 @@ F0 = 1.9e9
 LOW = 1e6
 MET5_THICKNESS = 1.26
 MET5_RSH = 0.0275
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 def inductance(kit, name, frequency=F0):

@@ -9,7 +9,6 @@ import klayout.db as db
 import numpy
 import pytest
 
-from mostrix.kits import get_kit
 from mostrix.lo.tank import Tank, TankError, find_peaks, lossless_resonances, ratio_sensitivity, resonances, size, tank_ratios
 from mostrix.models import transformer as model_module
 
@@ -440,11 +439,6 @@ FIXED = [
     ("s1", "0", 105e-15, 20.0), ("s2", "0", 105e-15, 20.0),
     ("p1", "s2", 15e-15, 0.0), ("p2", "s1", 15e-15, 0.0),
 ]
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 @pytest.fixture(scope="module")

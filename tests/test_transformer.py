@@ -14,11 +14,6 @@ from mostrix.layout import LayoutError
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
-
-
 def drawn(kit, name="transformer", **changes):
     values = dict(transformer.SIGNED_OFF["transformer"])
     values.update(changes)

@@ -10,7 +10,7 @@ import pytest
 
 from mostrix.cells import transformer
 from mostrix.cells.transformer import Segment
-from mostrix.kits import KitError, get_kit
+from mostrix.kits import KitError
 from mostrix.layout import Canvas
 from mostrix.magic import MagicError
 from mostrix.models import filament
@@ -22,11 +22,6 @@ CONFIG = "signoff/prim_sky130.toml"
 STACK = {"met5": (5.3711, 1.26), "met4": (4.0211, 0.845)}
 WINDINGS = {"primary": ("p1", "p2", "pct"), "secondary": ("s1", "s2", "sct")}
 F0, HARMONIC_F0 = 1.9e9, 5.7e9
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
 
 
 def drawn(kit, cell=None, **sizes):

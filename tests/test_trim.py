@@ -11,11 +11,6 @@ FF = 1e-15
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130")
-
-
-@pytest.fixture(scope="module")
 def committed(kit, tmp_path_factory):
     """The committed design, its transformer at every corner and its devices characterised at every corner."""
     design = sizing.design_from(sizes.read())
@@ -40,7 +35,7 @@ def allowance_wiring(found, design):
     return inner
 
 
-def layout(found, gates=0.0, redrawn=0.0, fringe=trim.MIM_OVERLAP):
+def layout(found, gates=0.0, redrawn=0.0, overlap=trim.MIM_OVERLAP):
     """A stand-in extraction: the plan's allowance on the inner nodes at the first design's units, the MIMs' plate overlap and 20 fF of routes as
     wiring on each tank net, GATES more on s1 and s2, and REDRAWN more again on them once the layout has been redrawn."""
     designs = []
@@ -51,7 +46,7 @@ def layout(found, gates=0.0, redrawn=0.0, fringe=trim.MIM_OVERLAP):
         ground = {}
         for net in ("p1", "p2", "s1", "s2"):
             side = "secondary" if net.startswith("s") else "primary"
-            ground[net] = fringe * trim.mim_area(kit, design, side) + 20 * FF
+            ground[net] = overlap * trim.mim_area(kit, design, side) + 20 * FF
             if side == "secondary":
                 ground[net] += gates + (redrawn if len(designs) > 1 else 0.0)
         # the inner nodes' wiring is the switches' and the drops', which the trim does not resize
@@ -298,10 +293,10 @@ def test_plate_overlap_against_the_extracted_mim_cap():
 def test_plate_wiring_is_taken_off_and_put_back_at_the_sizes_tried(kit, committed):
     design, _, found = committed
     wiring = layout(found)(design)
-    fixed = trim.without_fringe(wiring, kit, design)
+    fixed = trim.without_overlap(wiring, kit, design)
     assert fixed.ground["s1"] == pytest.approx(20 * FF, rel=1e-9, abs=0)
     smaller = replace(design, secondary_padding=design.secondary_padding / 2)
-    added = dict((node, value) for node, _, value, _ in trim.fringe_branches(kit, smaller))
+    added = dict((node, value) for node, _, value, _ in trim.overlap_branches(kit, smaller))
     assert added["s1"] < trim.MIM_OVERLAP * trim.mim_area(kit, design, "secondary")
     assert added["s1"] == pytest.approx(trim.MIM_OVERLAP * trim.mim_area(kit, smaller, "secondary"), rel=1e-12, abs=0)
 
@@ -310,7 +305,7 @@ def test_wiring_under_the_plates_own_is_refused(kit, committed):
     design, _, _ = committed
     wiring = trim.Wiring(ground={"p1": 1 * FF, "p2": 1 * FF, "s1": 1 * FF, "s2": 1 * FF})
     with pytest.raises(trim.TrimError, match="less than its MIMs'"):
-        trim.without_fringe(wiring, kit, design)
+        trim.without_overlap(wiring, kit, design)
 
 
 def test_plate_wiring_held_fixed_does_not_settle_a_large_trim(kit, committed):
@@ -318,7 +313,7 @@ def test_plate_wiring_held_fixed_does_not_settle_a_large_trim(kit, committed):
     # padding away, and a trim that holds its plate overlap fixed misses that in round 1
     design, models, found = committed
     with pytest.raises(trim.TrimError, match="second round moves"):
-        trim.trim(layout(found, gates=100 * FF), design, models, found, kit, fringe=0.0)
+        trim.trim(layout(found, gates=100 * FF), design, models, found, kit, overlap=0.0)
     trimmed, record = trim.trim(layout(found, gates=100 * FF), design, models, found, kit)
     assert all(abs(move) < trim.EDGE_LIMIT for move in record["rounds"][1]["moves"].values())
 

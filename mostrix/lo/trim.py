@@ -191,30 +191,30 @@ def mim_area(kit, design, side):
     return area(getattr(design, f"{side}_padding")) + sum(area(unit * 2 ** bit) for bit in range(sizing.BITS))
 
 
-def fringe_branches(kit, design, fringe=MIM_OVERLAP):
+def overlap_branches(kit, design, overlap=MIM_OVERLAP):
     """The MIMs' own plate wiring on each tank net at the design's sizes."""
-    return [(node, "0", fringe * mim_area(kit, design, side), 0.0) for side, nodes in study.SIDES.items() for node in nodes]
+    return [(node, "0", overlap * mim_area(kit, design, side), 0.0) for side, nodes in study.SIDES.items() for node in nodes]
 
 
-def without_fringe(wiring, kit, design, fringe=MIM_OVERLAP):
+def without_overlap(wiring, kit, design, overlap=MIM_OVERLAP):
     """WIRING, extracted from the layout of DESIGN, less the MIMs' own plate wiring at the design's sizes."""
     ground = dict(wiring.ground)
     for side, nodes in study.SIDES.items():
         for node in nodes:
-            ground[node] = ground.get(node, 0.0) - fringe * mim_area(kit, design, side)
+            ground[node] = ground.get(node, 0.0) - overlap * mim_area(kit, design, side)
             if ground[node] < 0:
                 raise TrimError(f"{node} has {wiring.ground.get(node, 0.0) * 1e15:.1f} fF of wiring, less than its MIMs' "
-                                f"{fringe * mim_area(kit, design, side) * 1e15:.1f} fF of plate overlap alone")
+                                f"{overlap * mim_area(kit, design, side) * 1e15:.1f} fF of plate overlap alone")
     return Wiring(ground=ground, coupling=dict(wiring.coupling), inner=dict(wiring.inner))
 
 
-def tank_branches(wiring, allowance=study.OFF_WIRING, kit=None, fringe=MIM_OVERLAP):
+def tank_branches(wiring, allowance=study.OFF_WIRING, kit=None, overlap=MIM_OVERLAP):
     """A function of (devices at a corner, design, code) that gives the tank's branches with WIRING in, for study.trim_band.
 
     With KIT, WIRING is taken to be without the MIMs' plate wiring, which is added back at the sizes of the design tried.
     """
     def branches(found, design, code):
-        extra = fringe_branches(kit, design, fringe) if kit is not None else []
+        extra = overlap_branches(kit, design, overlap) if kit is not None else []
         return study.fixed_branches(found) + bank_branches(found, design, code, wiring, allowance) + net_branches(wiring) + extra
 
     return branches
@@ -225,10 +225,10 @@ def edges(models, found, design, branches=study.tank_branches):
     return {name: study.evaluate(models[corner], branches(found[corner], design, code))["f"] for name, (corner, code) in EDGES.items()}
 
 
-def solve(models, found, design, wiring, top, bottom, allowance=study.OFF_WIRING, kit=None, fringe=MIM_OVERLAP):
+def solve(models, found, design, wiring, top, bottom, allowance=study.OFF_WIRING, kit=None, overlap=MIM_OVERLAP):
     """study.trim_band with the wiring in."""
     try:
-        return study.trim_band(models, found, design, top, bottom, branches=tank_branches(wiring, allowance, kit, fringe))
+        return study.trim_band(models, found, design, top, bottom, branches=tank_branches(wiring, allowance, kit, overlap))
     except (study.StudyError, TankError) as error:
         raise TrimError(f"with the extracted wiring {error}") from None
 
@@ -254,7 +254,7 @@ def check(kit, design):
 
 # the loop
 
-def settle(models, characterise, devices, design, wiring, top, bottom, allowance=study.OFF_WIRING, kit=None, fringe=MIM_OVERLAP):
+def settle(models, characterise, devices, design, wiring, top, bottom, allowance=study.OFF_WIRING, kit=None, overlap=MIM_OVERLAP):
     """The design solved on WIRING, and the devices characterised at its units.
 
     A unit's capacitance per fF of MIM depends on its size, so after each solve the devices
@@ -263,9 +263,9 @@ def settle(models, characterise, devices, design, wiring, top, bottom, allowance
     """
     targets = {"f_high": top, "f_low": bottom}
     for _ in range(PASSES):
-        design = solve(models, devices, design, wiring, top, bottom, allowance, kit, fringe)
+        design = solve(models, devices, design, wiring, top, bottom, allowance, kit, overlap)
         devices = characterise(design)
-        found = edges(models, devices, design, tank_branches(wiring, allowance, kit, fringe))
+        found = edges(models, devices, design, tank_branches(wiring, allowance, kit, overlap))
         missed = {name: 100 * (found[name] / targets[name] - 1) for name in EDGES}
         if all(abs(miss) < SETTLED for miss in missed.values()):
             return design, devices
@@ -273,7 +273,7 @@ def settle(models, characterise, devices, design, wiring, top, bottom, allowance
     raise TrimError(f"the devices characterised at the solved units still move {misses} after the last solve (PASSES = {PASSES})")
 
 
-def trim(extract, design, models, found, kit, top=None, bottom=None, limit=EDGE_LIMIT, allowance=study.OFF_WIRING, fringe=MIM_OVERLAP):
+def trim(extract, design, models, found, kit, top=None, bottom=None, limit=EDGE_LIMIT, allowance=study.OFF_WIRING, overlap=MIM_OVERLAP):
     """The design solved again on the wiring of its extracted layout, in two rounds, and a record of both.
 
     EXTRACT gives the Wiring of the layout drawn from a design. FOUND is the devices at each
@@ -281,7 +281,7 @@ def trim(extract, design, models, found, kit, top=None, bottom=None, limit=EDGE_
     them again. TOP and BOTTOM default to the edges that DESIGN gives on the schematic, which
     the calibration on transients set. The first round may move an edge by any amount. The
     second, on the layout redrawn from the first's sizes, must move each by less than LIMIT %.
-    FRINGE is the MIMs' plate wiring per um2 (F), or 0 to hold the wiring fixed.
+    OVERLAP is the MIMs' plate wiring per um2 (F), or 0 to hold the wiring fixed.
     """
     characterise = found if callable(found) else (lambda _: found)
     devices = characterise(design)
@@ -293,10 +293,10 @@ def trim(extract, design, models, found, kit, top=None, bottom=None, limit=EDGE_
     for number in (1, 2):
         measured = extract(design)
         try:
-            fixed = without_fringe(measured, kit, design, fringe) if fringe else measured
-            branches = tank_branches(fixed, allowance, kit if fringe else None, fringe)
+            fixed = without_overlap(measured, kit, design, overlap) if overlap else measured
+            branches = tank_branches(fixed, allowance, kit if overlap else None, overlap)
             before = edges(models, devices, design, branches)
-            trimmed, devices = settle(models, characterise, devices, design, fixed, top, bottom, allowance, kit if fringe else None, fringe)
+            trimmed, devices = settle(models, characterise, devices, design, fixed, top, bottom, allowance, kit if overlap else None, overlap)
             check(kit, trimmed)
             after = edges(models, devices, trimmed, branches)
         except (study.StudyError, TankError) as error:
