@@ -480,10 +480,11 @@ The resistor is there for the off state. With a capacitance ratio of 3, about
 two thirds of the gate swing (0.83 V) reaches x when the switch is off. Held
 at ground, x would swing to -0.83 V, forward-bias the drain junction and turn
 the switch on backwards. Held at 1.8 V, it would peak at 2.63 V on a 1.8 V
-device. We bias x from vb, which must lie between 0.83 and 1.15 V, so that x
-stays between 0 and 1.98 V. The bank bench sets vb to 0.55 vdd, and x sits at
-0.94, 0.99 and 1.04 V at ss, tt and ff. A switch that is on draws vb / 100
-kOhm, about 10 uA.
+device. We bias x from vb. For a swing of up to about 1.25 V at t, vb between
+0.83 and 1.15 V keeps x between 0 and 1.98 V. A larger swing takes x past both
+bounds, as in lo_core's secondary banks at ff with every unit off. The bank
+bench sets vb to 0.55 vdd, and x sits at 0.94, 0.99 and 1.04 V at ss, tt and
+ff. A switch that is on draws vb / 100 kOhm, about 10 uA.
 
 .. list-table::
    :header-rows: 1

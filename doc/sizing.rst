@@ -351,7 +351,10 @@ vbuf because the short devices' current moves with their drain voltage, so a
 replica at a drain voltage other than the pair's does not hold the pair's
 current over the corners. The DC core current of the committed sizes stays
 within 5.73 to 6.07 mA over the corners and codes (table below). A 50 kOhm
-res_xhigh_po and 2 pF of MIM filter VB onto the secondary's centre tap.
+res_xhigh_po and 2 pF of MIM filter VB onto the secondary's centre tap. This
+filter sets the start-up from power-up, which misses 50 ns: the 50 kOhm into
+the 2 pF alone is a time constant of 100 ns, and the secondary joins its
+banks' and gates' capacitance to sct at DC.
 
 The tail is the one thing that sets the power. The study sweeps its segment
 length with the chosen transformer and keeps the shortest (most current) that
@@ -517,6 +520,10 @@ these. f_high at ss is 2.0402 GHz, 2.01% above 2.00 GHz, and f_low at ff is
 52.7% (25% limit), hrr at least 23.9 dB (14 dB, and the 20 dB goal is met at
 every corner and code), the power at most 10.39 mW at ff (12 mW limit, under
 the 10.8 mW budget, over the 9 mW goal) and startup at most 10.31 ns (50 ns).
+Start-up is timed from a 100 uV differential kick on the gates with VB
+settled, as the tran bench starts from its operating point. From power-up it
+takes far longer than 50 ns, because VB reaches sct through the 50 kOhm filter
+(section The pair, the bias and the tail), and lo_core has no enable.
 The loop phase at f lies between -8.9 and -6.6 degrees, and at 3 f between
 -192.5 and -179.7 degrees, so the fundamental has positive feedback and the
 third-harmonic mode negative. The loop gain peaks above the transient
@@ -1159,7 +1166,9 @@ Figures on the extraction
 Every row holds on the extraction. f_high at ss lies 2.06% over 2.00 GHz
 (2.01% on the schematic) and f_low at ff 1.96% under 1.80 GHz (2.03%), h3h1 is
 at least 50.9% (52.7%), hrr at least 22.7 dB (23.9 dB), the power at most
-10.51 mW (10.39 mW) and the start-up at most 9.82 ns (10.31 ns). The loop phase
+10.51 mW (10.39 mW) and the start-up, timed from the 100 uV kick on the gates
+with VB settled, at most 9.82 ns (10.31 ns); from power-up it misses 50 ns,
+because VB charges sct through the 50 kOhm and 2 pF filter. The loop phase
 lies between -9.2 and -6.9 degrees at f (-8.9 to -6.6 on the schematic, within
 the 20 degrees of row loop_f1) and between -200.9 and -186.1 degrees at 3 f
 (-192.5 to -179.7, against the -225 to -135 of row loop_f3). The loop gain's

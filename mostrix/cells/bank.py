@@ -31,8 +31,9 @@ FINGERS_MAX = 64
 WEIGHT_MAX = 16
 BITS_MAX = 5
 
-# The off switch's drain must sit between 0.83 and 1.15 V, so that the two thirds of the gate
-# swing that reach it neither forward-bias its junction nor stress it past 1.98 V. vb sets it
+# For a swing of up to about 1.25 V at the tank node, the off switch's drain must sit between
+# 0.83 and 1.15 V, so that the two thirds of that swing that reach it neither forward-bias its
+# junction nor stress it past 1.98 V; a larger swing takes it past both bounds. vb sets it
 # through about 100 kOhm of res_xhigh_po, which draws 10 uA through a switch that is on.
 BIAS = {"kind": "xhigh", "width": 0.35, "length": 8.5, "segments": 2}
 
